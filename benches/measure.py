@@ -171,6 +171,30 @@ def valid_codes(samples):
     return times, codes
 
 
+def rising_edges(table, name):
+    """Row indices just after each rising edge of a logic column."""
+    values = column(table, name)
+    high = max(values)
+    if high <= 0:
+        raise MeasureError(f"{name} never rises")
+    return [index for index in range(1, len(values))
+            if values[index - 1] < high / 2 <= values[index]]
+
+
+def cells_at_first_reset(table, name="rst_n", cells=8):
+    """Number of DAC select lines high on the last row before reset is first released."""
+    levels = column(table, name)
+    high = max(levels)
+    held = next((index for index, value in enumerate(levels) if value < high / 2), None)
+    if held is None:
+        raise MeasureError(f"{name} is never asserted")
+    release = next((index for index in rising_edges(table, name) if index > held), None)
+    if release is None:
+        raise MeasureError(f"{name} is never released")
+    row = release - 1
+    return sum(_logic(column(table, f"xch.sel{cell}")[row], high, f"sel{cell}") for cell in range(cells))
+
+
 def reset_segments(table, name="rst_n"):
     """Sample indices of each run of clk_s falling edges with reset released."""
     edges = falling_edges(table, "clk_s")

@@ -11,17 +11,46 @@ from measure import MeasureError  # noqa: E402
 # The logic raises valid 16 samples after reset, so four more give the loop 20 samples to settle.
 SETTLE_SAMPLES = 4
 IDEAL_SPAN = 5.0
-TOLERANCE = 0.005 * IDEAL_SPAN
 WINDOW = len(measure.WINDOW_WEIGHTS)
 REFERENCE_WINDOWS = 33
 FULL_SCALE_V = 0.4
+RESET_CELLS = 4
+
+# Linearity takes the worst of these window starts, counted from the settled sample
+WINDOW_OFFSETS = (0, 4, 8, 12, 16)
+
+# Recovery and wake settle into 0.5% of the measured span, which the +50% FS reference gives
+# as 4 (reference - 4) because the loop's mid-scale code is 4.
+BAND_FRACTION = 0.005
+MID_CODE = 4.0
+REFERENCE_U = 0.5
+SMALLEST_SPAN = 2.0
 
 
 def record(name):
+    """A record of the bench, which must start from the logic's reset state."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     if not os.path.exists(path):
         raise MeasureError(f"record {name} was not written")
-    return measure.read_table(path)
+    table = measure.read_table(path)
+    cells = measure.cells_at_first_reset(table)
+    if cells != RESET_CELLS:
+        raise MeasureError(f"{name}: the DAC holds {cells} cells on ctlp at the end of the first reset, "
+                           f"{RESET_CELLS} expected")
+    return table
+
+
+def measured_span(reference):
+    """Code span from -FS to +FS that the +50% FS reference implies."""
+    span = (reference - MID_CODE) / (REFERENCE_U / 2)
+    if span < SMALLEST_SPAN:
+        raise MeasureError(f"reference code {reference:.4f} lies too near mid-scale to give a span")
+    return span
+
+
+def settling_band(reference):
+    """Band of 0.5% of the measured span about the reference."""
+    return BAND_FRACTION * measured_span(reference)
 
 
 class Segment:
@@ -36,11 +65,12 @@ class Segment:
     def codes(self):
         return measure.valid_codes(self.samples)
 
-    def settled_average(self, what):
+    def settled_average(self, what, offset=0):
         _, codes = self.codes()
-        if len(codes) < SETTLE_SAMPLES + WINDOW:
-            raise MeasureError(f"{what}: {len(codes)} valid codes, {SETTLE_SAMPLES + WINDOW} needed")
-        return measure.triangular_average(codes, SETTLE_SAMPLES)
+        needed = SETTLE_SAMPLES + offset + WINDOW
+        if len(codes) < needed:
+            raise MeasureError(f"{what}: {len(codes)} valid codes, {needed} needed")
+        return measure.triangular_average(codes, SETTLE_SAMPLES + offset)
 
     def reference(self):
         """Mean of every window of a settled run, so the reference does not hang on where one window falls."""
@@ -62,30 +92,39 @@ def segments(name, count):
     return table, found
 
 
-def level_averages(count):
-    """Settled average of each level by rising input."""
+def level_runs(count):
+    """Runs of the level record by rising input."""
     _, runs = segments("levels.txt", count)
     levels = sorted(((run.inputs[-1], run) for run in runs), key=lambda pair: pair[0])
     for (low, _), (high, _) in zip(levels, levels[1:]):
         if high - low < 0.01 * FULL_SCALE_V:
             raise MeasureError(f"two levels share an input of {low:.4f} V")
-    return [(level, run.settled_average(f"level {level:+.3f} V")) for level, run in levels]
+    return levels
 
 
 def convert():
     averages = []
-    for level, average in level_averages(5):
+    for level, run in level_runs(5):
+        average = run.settled_average(f"level {level:+.3f} V")
         averages.append(average)
         print(f"code_at_{100 * level / FULL_SCALE_V:+.0f}pct_fs = {average:.4f}")
     print(f"step_uniformity = {measure.step_uniformity(averages):.4f}")
 
 
 def linearity():
-    (_, low), (_, mid), (_, high) = level_averages(3)
-    for percent, value in zip((10, 50, 90), (low, mid, high)):
+    runs = [run for _, run in level_runs(3)]
+    windows = []
+    for offset in WINDOW_OFFSETS:
+        low, mid, high = (run.settled_average(f"level {index + 1}", offset) for index, run in enumerate(runs))
+        inl = measure.end_point_inl(low, mid, high)
+        print(f"inl_window_{offset} = {inl:.4f}")
+        windows.append((low, mid, high))
+    means = [sum(levels) / len(windows) for levels in zip(*windows)]
+    for percent, value in zip((10, 50, 90), means):
         print(f"code_{percent}pct = {value:.4f}")
-    print(f"inl_pct_fs = {measure.end_point_inl(low, mid, high):.4f}")
-    print(f"gain_error_pct = {measure.gain_error_pct(low, high, IDEAL_SPAN):.3f}")
+    worst = max(measure.end_point_inl(*levels) for levels in windows)
+    print(f"inl_pct_fs = {worst:.4f}")
+    print(f"gain_error_pct = {measure.gain_error_pct(means[0], means[2], IDEAL_SPAN):.3f}")
 
 
 def phase(inputs, low, high, after=0):
@@ -131,12 +170,14 @@ def recovery():
     _, (overdrive, settled) = segments("recovery.txt", 2)
     reference = settled.reference()
     print(f"reference_code = {reference:.4f}")
+    print(f"span_codes = {measured_span(reference):.4f}")
+    band = settling_band(reference)
     _, codes, inputs = valid_part(overdrive)
     high, low, (end_first, _) = overdrive_phases(inputs)
     for name, value in overdrive_codes(codes, high, low).items():
         print(f"{name} = {value:.4f}")
     averages = measure.sliding_triangular_average(codes[end_first:])
-    settled_at = measure.settle_index(averages, reference, TOLERANCE)
+    settled_at = measure.settle_index(averages, reference, band)
     print(f"recovery_samples = {settled_at + WINDOW}")
 
 
@@ -171,13 +212,22 @@ def wake():
     table, (settled, waking) = segments("wake.txt", 2)
     reference = wake_reference(table, settled)
     print(f"reference_code = {reference:.4f}")
+    print(f"span_codes = {measured_span(reference):.4f}")
+    band = settling_band(reference)
     release, times, codes = wake_release(table, waking)
     averages = measure.sliding_triangular_average(codes)
-    settled_at = measure.settle_index(averages, reference, TOLERANCE)
+    settled_at = measure.settle_index(averages, reference, band)
     print(f"wake_us = {(times[settled_at + WINDOW - 1] - release) * 1e6:.2f}")
 
 
-BENCHES = {"convert": convert, "linearity": linearity, "recovery": recovery, "wake": wake}
+def reset_state():
+    """Power and sleep only check that they start from the reset state."""
+    record("reset.txt")
+    print(f"reset_cells = {RESET_CELLS}")
+
+
+BENCHES = {"convert": convert, "linearity": linearity, "recovery": recovery, "wake": wake,
+           "power": reset_state, "sleep": reset_state}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -4,23 +4,39 @@ Ustov power bench
 .include blocks/ustov_vco.spice
 .include blocks/ustov_buf.spice
 .include blocks/ustov_bias.spice
+.include blocks/ustov_core.spice
 .include blocks/ustov_channel.spice
 .include benches/channel_fixture.spice
 
-* input
+* mid-scale input, reset released at 2 us
+.param vcm=0.4 vdiff=0
 vinp inp_src 0 {vcm + vdiff/2}
 vinn inn_src 0 {vcm - vdiff/2}
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 21n 0 1.999u 0 2u {vdd})
+vsleep sleep_src 0 0
 
-.param vcm=0.4 vdiff=0 trst=2u tlevel=1 tsleep1=1u tsleep2=2u sleep0=0 sleep1=0 sleep2=0
-.save i(vdda) v(vdda)
+.save i(vdda) i(viref) v(vdda) v(rst_n)
++ v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* average the analog supply over ten samples after valid, which rises near 18 us
-tran 10n 30u
-meas tran supply_current avg i(vdda) from=20u to=30u
-let analog_power_uw = -supply_current * v(vdda)[1] * 1e6
+* average vdda and the iref pin over ten samples after valid, which rises near 19 us
+* The reference enters the pin from the bench's own supply, and on a chip it comes from vdda.
+tran 10n 31u
+meas tran supply_current avg i(vdda) from=21u to=31u
+meas tran pin_current avg i(viref) from=21u to=31u
+let vdda_ua = -supply_current * 1e6
+let iref_pin_ua = pin_current * 1e6
+let analog_power_uw = (vdda_ua + iref_pin_ua) * v(vdda)[1]
+echo "vdda_current_ua = $&vdda_ua"
+echo "iref_pin_ua = $&iref_pin_ua"
 echo "analog_power_uw = $&analog_power_uw"
+
+* write the reset state for the post script
+linearize v(rst_n) v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
+wrdata reset.txt v(rst_n) v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
 .endc
 .end

@@ -4,6 +4,7 @@
 .include blocks/ustov_dac.spice
 .include blocks/ustov_vco.spice
 .include blocks/ustov_buf.spice
+.include blocks/ustov_core.spice
 
 * supplies
 vsup vdda 0 {vdd}
@@ -38,32 +39,38 @@ rsel7 0 sel7 10k
 rsleep 0 sleep 10k
 
 * copy a
-xbiasa irefa vbpa vbna vbnca sleep vdda 0 ustov_bias
+xbiasa irefa nrefa vbpa vbna vbnca sleep vdda 0 ustov_bias
 xgma vinpa vinna ctlpa ctlna vbpa sleep vdda 0 ustov_gm
-xdaca sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlpa ctlna vbna vbnca sleep vdda 0 ustov_dac
-xvcopa ctlpa vcopa sleep vdda 0 ustov_vco
-xvcona ctlna vcona sleep vdda 0 ustov_vco
+xcorea ctlpa ctlna vcopa vcqpa vcona vcqna sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbna vbnca nrefa
++ sleep vdda 0 ustov_core
 xbufpa vcopa phpa vbpa vbna sleep vdda 0 ustov_buf
+xbufqpa vcqpa qdpa vbpa vbna sleep vdda 0 ustov_buf
 xbufna vcona phna vbpa vbna sleep vdda 0 ustov_buf
+xbufqna vcqna qdna vbpa vbna sleep vdda 0 ustov_buf
 
 * copy b
-xbiasb irefb vbpb vbnb vbncb sleep vdda 0 ustov_bias
+xbiasb irefb nrefb vbpb vbnb vbncb sleep vdda 0 ustov_bias
 xgmb vinpb vinnb ctlpb ctlnb vbpb sleep vdda 0 ustov_gm
-xdacb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlpb ctlnb vbnb vbncb sleep vdda 0 ustov_dac
-xvcopb ctlpb vcopb sleep vdda 0 ustov_vco
-xvconb ctlnb vconb sleep vdda 0 ustov_vco
+xcoreb ctlpb ctlnb vcopb vcqpb vconb vcqnb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbnb vbncb nrefb
++ sleep vdda 0 ustov_core
 xbufpb vcopb phpb vbpb vbnb sleep vdda 0 ustov_buf
+xbufqpb vcqpb qdpb vbpb vbnb sleep vdda 0 ustov_buf
 xbufnb vconb phnb vbpb vbnb sleep vdda 0 ustov_buf
+xbufqnb vcqnb qdnb vbpb vbnb sleep vdda 0 ustov_buf
 
 * estimated wire loads
 cwpa ctlpa 0 20f
 cwna ctlna 0 20f
 cwpb ctlpb 0 20f
 cwnb ctlnb 0 20f
-cwhpa phpa 0 5f
-cwhna phna 0 5f
-cwhpb phpb 0 5f
-cwhnb phnb 0 5f
+cwhpa phpa 0 6f
+cwhna phna 0 6f
+cwhpb phpb 0 6f
+cwhnb phnb 0 6f
+cwqpa qdpa 0 6f
+cwqna qdna 0 6f
+cwqpb qdpb 0 6f
+cwqnb qdnb 0 6f
 
 * flip-flop clock inputs
 xfnpa ckpa phpa 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,6 +81,16 @@ xfnpb ckpb phpb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xfppb ckpb phpb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xfnnb cknb phnb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfpnb cknb phnb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+
+* flip-flop data inputs of the quadrature taps
+xdnpa dqpa qdpa 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdppa dqpa qdpa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xdnna dqna qdna 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdpna dqna qdna vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xdnpb dqpb qdpb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdppb dqpb qdpb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xdnnb dqnb qdnb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdpnb dqnb qdnb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 .control
 set num_threads=1

@@ -218,3 +218,37 @@ def test_segments_without_reset_column_fail():
     del table["v(rst_n)"]
     with pytest.raises(MeasureError, match="rst_n"):
         measure.reset_segments(table)
+
+
+# Reset state of the DAC
+
+def reset_table(select, released=(1, 0, 0, 1), middle=None):
+    table = {"time": [0.0, 1e-8, 9.9e-7, 1e-6], "v(rst_n)": [1.8 * level for level in released]}
+    for cell in range(8):
+        level = 1.8 * ((select >> cell) & 1)
+        table[f"v(xch.sel{cell})"] = [0.0, level, level if middle is None or cell else middle, 1.8]
+    return table
+
+
+def test_cells_are_counted_on_the_row_before_the_release():
+    assert measure.cells_at_first_reset(reset_table(0x0F)) == 4
+    assert measure.cells_at_first_reset(reset_table(0xF7)) == 7
+
+
+def test_cells_between_logic_levels_fail():
+    with pytest.raises(MeasureError, match="between logic levels"):
+        measure.cells_at_first_reset(reset_table(0x0F, middle=0.9))
+
+
+def test_reset_never_asserted_or_never_released_fails():
+    with pytest.raises(MeasureError, match="never asserted"):
+        measure.cells_at_first_reset(reset_table(0x0F, released=(1, 1, 1, 1)))
+    with pytest.raises(MeasureError, match="never released"):
+        measure.cells_at_first_reset(reset_table(0x0F, released=(1, 0, 0, 0)))
+
+
+def test_cells_without_select_columns_fail():
+    table = reset_table(0x0F)
+    del table["v(xch.sel5)"]
+    with pytest.raises(MeasureError, match="missing column xch.sel5"):
+        measure.cells_at_first_reset(table)

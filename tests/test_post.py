@@ -20,24 +20,38 @@ class Run:
         self.codes, self.inputs, self.valid_from = codes, inputs, valid_from
 
 
-def write_record(path, runs, sleep=None):
-    """A wrdata record with one clk_s period of 1 us a code and one reset sample before each run."""
+def write_record(path, runs, sleep=None, reset_select=0x0F):
+    """A wrdata record with one clk_s period of 1 us a code and one reset sample before each run.
+
+    The DAC selects hold reset_select during the first reset and 0xFF everywhere else.
+    """
     names = ["time", "v(clk_s)"] + [f"v(code{bit})" for bit in range(4)]
     names += ["v(valid)", "v(rst_n)", "v(sleep)", "v(inp_src)", "v(inn_src)"]
+    names += [f"v(xch.sel{cell})" for cell in range(8)]
     samples = []
-    for run in runs:
-        samples.append((0, run.inputs[0], False, False))
+    for number, run in enumerate(runs):
+        samples.append((0, run.inputs[0], False, False, reset_select if number == 0 else 0xFF))
         for index, (code, level) in enumerate(zip(run.codes, run.inputs)):
-            samples.append((code, level, index >= run.valid_from, True))
+            samples.append((code, level, index >= run.valid_from, True, 0xFF))
     with open(path, "w") as handle:
         handle.write(" " + " ".join(names) + "\n")
-        for index, (code, level, valid, released) in enumerate(samples):
+        for index, (code, level, valid, released, select) in enumerate(samples):
             for offset, clock in ((0.0, 0.0), (0.1, VDD), (0.6, 0.0)):
                 time = (index + offset) * 1e-6
                 bits = [VDD * ((code >> bit) & 1) for bit in range(4)]
+                cells = [VDD * ((select >> cell) & 1) for cell in range(8)]
                 asleep = VDD if sleep is not None and sleep[0] <= time < sleep[1] else 0.0
                 row = [time, clock] + bits + [VDD * valid, VDD * released, asleep, 0.4 + level / 2, 0.4 - level / 2]
-                handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+                handle.write(" " + " ".join(f"{value:.9e}" for value in row + cells) + "\n")
+
+
+def write_reset_record(path, select):
+    """A power or sleep bench's reset record: rst_n high, low for 2 us, then high."""
+    with open(path, "w") as handle:
+        handle.write(" time v(rst_n) " + " ".join(f"v(xch.sel{cell})" for cell in range(8)) + "\n")
+        for time, released, cells in ((0.0, 1, 0), (0.5e-6, 0, select), (1.9e-6, 0, select), (2.0e-6, 1, 0xF0)):
+            row = [time, VDD * released] + [VDD * ((cells >> cell) & 1) for cell in range(8)]
+            handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def run_post(bench, folder):
@@ -139,9 +153,9 @@ def test_convert_waits_for_valid(tmp_path):
 
 def test_linearity_of_a_bowed_code(tmp_path):
     # ends at 2 and 6, so full scale is 5 codes; one code of 5 at the window's peak lifts the middle by 16/272
-    mid = [4] * 36
+    mid = [4] * 52
     mid[4 + 15] = 5
-    write_record(tmp_path / "levels.txt", [Run(steady(2), -0.32), Run(mid, 0.0), Run(steady(6), 0.32)])
+    write_record(tmp_path / "levels.txt", [Run(steady(2, 52), -0.32), Run(mid, 0.0), Run(steady(6, 52), 0.32)])
     status, figures, _ = run_post("linearity", tmp_path)
     assert status == 0
     assert figures["inl_pct_fs"] == pytest.approx(100 * (16 / 272) / 5, rel=1e-3)
@@ -149,7 +163,7 @@ def test_linearity_of_a_bowed_code(tmp_path):
 
 
 def test_linearity_reports_gain_from_the_end_levels(tmp_path):
-    write_record(tmp_path / "levels.txt", [Run(steady(7), 0.32), Run(steady(4), 0.0), Run(steady(1), -0.32)])
+    write_record(tmp_path / "levels.txt", [Run(steady(7, 52), 0.32), Run(steady(4, 52), 0.0), Run(steady(1, 52), -0.32)])
     status, figures, _ = run_post("linearity", tmp_path)
     assert status == 0
     assert figures["gain_error_pct"] == pytest.approx(50.0)
@@ -169,8 +183,11 @@ def test_recovery_counts_from_the_switch_to_the_end_of_the_settled_window(tmp_pa
     write_record(tmp_path / "recovery.txt", [overdrive_run([8] * 50, [0] * 50, [3] * 10 + [5] * 60), Run(steady(5, 70), 0.2)])
     status, figures, _ = run_post("recovery", tmp_path)
     assert status == 0
-    # the window starting 8 samples in holds two threes at weights 1 and 2 (0.022 codes low)
-    assert figures["recovery_samples"] == 8 + 32
+    # A reference of 5 at +50% FS measures a span of 4 codes and a band of 0.02. The window
+    # starting 8 samples in holds two threes at weights 1 and 2 (0.022 codes low), which the
+    # ideal span's band of 0.025 would pass, and the window starting 9 samples in holds one (0.007).
+    assert figures["span_codes"] == pytest.approx(4.0)
+    assert figures["recovery_samples"] == 9 + 32
     assert figures["overdrive_high_code"] == pytest.approx(8.0)
     assert figures["overdrive_low_code"] == pytest.approx(0.0)
     assert figures["reference_code"] == pytest.approx(5.0)
@@ -217,8 +234,8 @@ def test_wake_counts_from_sleep_release(tmp_path):
 def test_wake_of_a_stalled_channel_fails(tmp_path):
     waking = Run(steady(4, 90), 0.2, valid_from=9)
     write_record(tmp_path / "wake.txt", [Run(dithered(8, 70), 0.2), waking], sleep=WAKE_SLEEP)
-    status, figures, _ = run_post("wake", tmp_path)
-    assert status != 0 and "wake_us" not in figures
+    status, figures, error = run_post("wake", tmp_path)
+    assert status != 0 and "wake_us" not in figures and "record ends" in error
 
 
 def test_wake_with_the_reference_run_last_fails(tmp_path):
@@ -251,3 +268,95 @@ def test_short_reference_run_fails(tmp_path):
     write_record(tmp_path / "recovery.txt", [overdrive_run([8] * 50, [0] * 50, [5] * 60), Run(steady(5, 67), 0.2)])
     status, figures, error = run_post("recovery", tmp_path)
     assert status != 0 and "recovery_samples" not in figures and "reference" in error
+
+
+def test_wake_with_valid_before_the_release_fails(tmp_path):
+    # the waking run is valid from its first sample, while sleep still holds it
+    waking = Run(steady(5, 90), 0.2, valid_from=0)
+    write_record(tmp_path / "wake.txt", [Run(steady(5, 70), 0.2), waking], sleep=WAKE_SLEEP)
+    status, figures, error = run_post("wake", tmp_path)
+    assert status != 0 and "wake_us" not in figures and "before sleep is released" in error
+
+
+def test_wake_reference_too_near_mid_scale_fails(tmp_path):
+    waking = Run([0] * 9 + steady(4, 80), 0.2, valid_from=9)
+    write_record(tmp_path / "wake.txt", [Run(steady(4, 70), 0.2), waking], sleep=WAKE_SLEEP)
+    status, figures, error = run_post("wake", tmp_path)
+    assert status != 0 and "wake_us" not in figures and "near mid-scale" in error
+
+
+# Overdrive guards
+
+def test_recovery_with_an_overdrive_shorter_than_one_window_fails(tmp_path):
+    write_record(tmp_path / "recovery.txt", [overdrive_run([8] * 50, [0] * 31, [5] * 80), Run(steady(5, 70), 0.2)])
+    status, figures, error = run_post("recovery", tmp_path)
+    assert status != 0 and "recovery_samples" not in figures and "shorter than one window" in error
+
+
+def test_recovery_band_follows_the_measured_span(tmp_path):
+    # A reference of 6 gives a span of 8 codes and a band of 0.04. Two fives 8 and 9 samples
+    # after the switch weigh 11/272 (0.040) in the window starting 4 samples in and 9/272 (0.033)
+    # in the next, so it settles at 5 + 32; a band of half the size would give 7 + 32.
+    run = overdrive_run([8] * 50, [0] * 50, [6] * 8 + [5] * 2 + [6] * 60)
+    write_record(tmp_path / "recovery.txt", [run, Run(steady(6, 70), 0.2)])
+    status, figures, _ = run_post("recovery", tmp_path)
+    assert status == 0
+    assert figures["span_codes"] == pytest.approx(8.0)
+    assert figures["recovery_samples"] == 5 + 32
+
+
+# Reset state
+
+@pytest.mark.parametrize("select", [0x07, 0x1F])
+def test_record_that_does_not_start_from_four_cells_fails(tmp_path, select):
+    write_record(tmp_path / "levels.txt", [Run(steady(code), level) for level, code in zip(LEVELS, (2, 3, 4, 5, 6))],
+                 reset_select=select)
+    status, figures, error = run_post("convert", tmp_path)
+    expected = bin(select).count("1")
+    assert status != 0 and "step_uniformity" not in figures and f"holds {expected} cells" in error
+
+
+def test_reset_is_read_at_the_end_of_the_first_reset_only(tmp_path):
+    # later runs hold 8 cells at their reset sample, which must not count
+    write_record(tmp_path / "levels.txt", [Run(steady(code), level) for level, code in zip(LEVELS, (2, 3, 4, 5, 6))])
+    status, figures, _ = run_post("convert", tmp_path)
+    assert status == 0 and figures["step_uniformity"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("bench", ["power", "sleep"])
+def test_power_and_sleep_check_the_reset_state(tmp_path, bench):
+    write_reset_record(tmp_path / "reset.txt", 0x0F)
+    status, figures, _ = run_post(bench, tmp_path)
+    assert status == 0 and figures["reset_cells"] == 4
+    write_reset_record(tmp_path / "reset.txt", 0x3F)
+    status, figures, error = run_post(bench, tmp_path)
+    assert status != 0 and "holds 6 cells" in error
+
+
+def test_power_without_a_reset_record_fails(tmp_path):
+    status, _, error = run_post("power", tmp_path)
+    assert status != 0 and "reset.txt" in error
+
+
+# Linearity window positions
+
+def bowed_mid(bump_at):
+    """Mid-level codes of 4 with one 5 at the peak of the window starting bump_at settled samples in."""
+    codes = [4] * (4 + 16 + 32)
+    codes[4 + bump_at + 15] = 5
+    return codes
+
+
+@pytest.mark.parametrize("bump_at", [0, 16])
+def test_linearity_takes_the_worst_window_in_either_place(tmp_path, bump_at):
+    write_record(tmp_path / "levels.txt", [Run(steady(2, 52), -0.32), Run(bowed_mid(bump_at), 0.0), Run(steady(6, 52), 0.32)])
+    status, figures, _ = run_post("linearity", tmp_path)
+    assert status == 0
+    assert figures["inl_pct_fs"] == pytest.approx(100 * (16 / 272) / 5, rel=1e-3)
+    assert figures[f"inl_window_{bump_at}"] == pytest.approx(figures["inl_pct_fs"])
+
+
+def test_linearity_needs_room_for_every_window(tmp_path):
+    write_record(tmp_path / "levels.txt", [Run(steady(2, 51), -0.32), Run(steady(4, 51), 0.0), Run(steady(6, 51), 0.32)])
+    status, figures, error = run_post("linearity", tmp_path)
+    assert status != 0 and "inl_pct_fs" not in figures and "52 needed" in error
