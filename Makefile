@@ -2,26 +2,30 @@
 
 PYTHON := /usr/bin/python3
 CONFIG := signoff/ustov.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps rtl test test-python test-rtl test-model signoff demo speed clean
+.PHONY: all deps test test-python test-rtl test-model signoff demo speed clean
 
 all: rtl
 
 include mk/rtl.mk
 include mk/model.mk
+include mk/transfer.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 deps:
 	bash scripts/install-deps.sh
 
-# Run the whole channel at typical and print the averaged codes at 10, 50 and 90% FS
+# Run the whole channel at typical, drawn core extracted, and print the averaged codes at 10, 50 and 90% FS
 # The mismatch samples of the linearity bench are left out; signoff run takes them.
-demo: deps rtl
+demo: deps rtl layout
 	signoff sim $(CONFIG) linearity --corner tt --samples 0 --out build/demo
 
 # Time the convert bench, 270 us of the whole channel at typical, in CPU seconds a microsecond
 SPEED_US := 270
-speed: deps rtl
+speed: deps rtl layout
 	/usr/bin/time -f "%U %S" -o build/speed.time signoff sim $(CONFIG) convert --corner tt --out build/speed
 	awk '{ printf "speed: %.1f CPU s for $(SPEED_US) us, %.2f CPU s a microsecond\n", $$1 + $$2, ($$1 + $$2) / $(SPEED_US) }' build/speed.time
 
@@ -33,8 +37,14 @@ test-python:
 test-model: $(MODEL_BUILD)/ustov_loop_sweep_tb.vvp
 	$(PYTHON) -m pytest -q model/test_loop_sweep.py
 
-signoff: rtl
-	signoff run $(CONFIG) -j $(JOBS)
+# Run every configuration whole, and fail at the end if any of them failed
+# signoff builds nothing, so the drawn core is built here first.
+signoff: rtl layout
+	@failed=""; for config in $(CONFIGS); do \
+		echo "signoff: $$config"; \
+		signoff run $$config -j $(JOBS) || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 clean:
-	rm -rf build/rtl build/model build/signoff build/demo build/speed build/speed.time
+	rm -rf build/rtl build/model build/layout build/signoff build/demo build/speed build/speed.time

@@ -1,12 +1,7 @@
 Ustov transconductor operating point
-.include blocks/ustov_bias.spice
-.include blocks/ustov_gm.spice
-.include blocks/ustov_dac.spice
-.include blocks/ustov_vco.spice
 
 * supplies
 vsup vdda 0 {vdd}
-vring vddr 0 {vdd}
 vref refsup 0 {vdd}
 
 * reference current from its own supply
@@ -41,12 +36,16 @@ rsel7 s7 sel7 10k
 * awake
 rsleep 0 sleep 10k
 
-* channel front end loaded by its VCO control diodes
-xbias iref vbp vbn vbnc sleep vdda 0 ustov_bias
+* front end with its VCO control loads and the four buffers on the bias lines
+xbias iref nref vbp vbn vbnc sleep vdda 0 ustov_bias
 xgm vinp vinn ctlp ctln vbp sleep vdda 0 ustov_gm
-xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlp ctln vbn vbnc sleep vdda 0 ustov_dac
-xvcop ctlp outp sleep vddr 0 ustov_vco
-xvcon ctln outn sleep vddr 0 ustov_vco
+xdac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlp ctln vbn vbnc nref sleep vdda 0 ustov_dac
+xvcop ctlp outp qp sleep vdda 0 ustov_vco
+xvcon ctln outn qn sleep vdda 0 ustov_vco
+xbop outp phop vbp vbn sleep vdda 0 ustov_buf
+xbqp qp phqp vbp vbn sleep vdda 0 ustov_buf
+xbon outn phon vbp vbn sleep vdda 0 ustov_buf
+xbqn qn phqn vbp vbn sleep vdda 0 ustov_buf
 cwp ctlp 0 20f
 cwn ctln 0 20f
 
@@ -90,8 +89,8 @@ foreach k 1 2 3 4 5
   let tail_n_vdsat = abs(@m.xgm.xtn1.msky130_fd_pr__pfet_01v8[vdsat])
   let tail_p_margin = tail_p_vsd - tail_p_vdsat
   let tail_n_margin = tail_n_vsd - tail_n_vdsat
-  let tail_p_ua = 4*abs(@m.xgm.xtp1.msky130_fd_pr__pfet_01v8[id])*1e6
-  let tail_n_ua = 4*abs(@m.xgm.xtn1.msky130_fd_pr__pfet_01v8[id])*1e6
+  let tail_p_ua = abs(@m.xgm.xtp1.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp2.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp3.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp4.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp5.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp6.msky130_fd_pr__pfet_01v8[id])*1e6
+  let tail_n_ua = abs(@m.xgm.xtn1.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn2.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn3.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn4.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn5.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn6.msky130_fd_pr__pfet_01v8[id])*1e6
 
   * pair headroom, xpp drains into ctln and xpn into ctlp
   let pair_p_vsd = v(xgm.sp) - v(ctln)
@@ -103,6 +102,12 @@ foreach k 1 2 3 4 5
   let pair_p_ua = abs(@m.xgm.xpp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
   let pair_n_ua = abs(@m.xgm.xpn.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 
+  * fixed sink headroom, each sink above its degeneration
+  let sink_p_margin = @m.xgm.xkp.msky130_fd_pr__nfet_01v8[vds] - @m.xgm.xkp.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_n_margin = @m.xgm.xkn.msky130_fd_pr__nfet_01v8[vds] - @m.xgm.xkn.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_p_ua = @m.xgm.xkp.msky130_fd_pr__nfet_01v8[id]*1e6
+  let sink_n_ua = @m.xgm.xkn.msky130_fd_pr__nfet_01v8[id]*1e6
+
   * DAC headroom, cell 0 steered to ctlp and cell 7 to ctln whenever both sides hold cells
   let cascode_0 = @m.xdac.xcc0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xcc0.msky130_fd_pr__nfet_01v8[vdsat]
   let cascode_7 = @m.xdac.xcc7.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xcc7.msky130_fd_pr__nfet_01v8[vdsat]
@@ -111,9 +116,15 @@ foreach k 1 2 3 4 5
   let dac_cascode_margin = (cascode_0 + cascode_7 - abs(cascode_0 - cascode_7))/2
   let dac_sink_margin = (sink_0 + sink_7 - abs(sink_0 - sink_7))/2
 
+  * reference units, every one alike
+  let ref_cascode_margin = @m.xdac.xrc0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xrc0.msky130_fd_pr__nfet_01v8[vdsat]
+  let ref_sink_margin = @m.xdac.xrs0.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xrs0.msky130_fd_pr__nfet_01v8[vdsat]
+  let unit_ua = @m.xdac.xrs0.msky130_fd_pr__nfet_01v8[id]*1e6
+
   * print the case
   echo "vbp_$name = $&v(vbp)"
   echo "vbn_$name = $&v(vbn)"
+  echo "nref_$name = $&v(nref)"
   echo "source_p_$name = $&v(xgm.sp)"
   echo "source_n_$name = $&v(xgm.sn)"
   echo "ctlp_$name = $&v(ctlp)"
@@ -122,6 +133,9 @@ foreach k 1 2 3 4 5
   echo "tail_n_ua_$name = $&tail_n_ua"
   echo "pair_p_ua_$name = $&pair_p_ua"
   echo "pair_n_ua_$name = $&pair_n_ua"
+  echo "unit_ua_$name = $&unit_ua"
+  echo "sink_p_ua_$name = $&sink_p_ua"
+  echo "sink_n_ua_$name = $&sink_n_ua"
   echo "tail_p_vsd_$name = $&tail_p_vsd"
   echo "tail_p_vdsat_$name = $&tail_p_vdsat"
   echo "tail_p_margin_$name = $&tail_p_margin"
@@ -134,12 +148,16 @@ foreach k 1 2 3 4 5
   echo "pair_n_vsd_$name = $&pair_n_vsd"
   echo "pair_n_vdsat_$name = $&pair_n_vdsat"
   echo "pair_n_margin_$name = $&pair_n_margin"
+  echo "sink_p_margin_$name = $&sink_p_margin"
+  echo "sink_n_margin_$name = $&sink_n_margin"
   echo "dac_cascode_margin_$name = $&dac_cascode_margin"
   echo "dac_sink_margin_$name = $&dac_sink_margin"
+  echo "ref_cascode_margin_$name = $&ref_cascode_margin"
+  echo "ref_sink_margin_$name = $&ref_sink_margin"
 
   * Carry the smallest margin in a shell variable, because each op opens a new plot.
   let worst = $worst
-  foreach margin tail_p_margin tail_n_margin pair_p_margin pair_n_margin dac_cascode_margin dac_sink_margin
+  foreach margin tail_p_margin tail_n_margin pair_p_margin pair_n_margin sink_p_margin sink_n_margin dac_cascode_margin dac_sink_margin ref_cascode_margin ref_sink_margin
     let worst = (worst + $margin - abs(worst - $margin))/2
   end
   set worst = "$&worst"

@@ -6,6 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
+import transfer  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # The logic raises valid 16 samples after reset, so four more give the loop 20 samples to settle.
@@ -25,6 +26,9 @@ BAND_FRACTION = 0.005
 MID_CODE = 4.0
 REFERENCE_U = 0.5
 SMALLEST_SPAN = 2.0
+
+# The static transfer runs nine levels from -90% to +90% FS
+TRANSFER_LEVELS = 9
 
 
 def record(name):
@@ -127,6 +131,44 @@ def linearity():
     print(f"gain_error_pct = {measure.gain_error_pct(means[0], means[2], IDEAL_SPAN):.3f}")
 
 
+def transfer_levels():
+    """Level means, their end-point deviations and the worst single window, nine or more levels."""
+    runs = level_runs(TRANSFER_LEVELS)
+    inputs = [level / FULL_SCALE_V for level, _ in runs]
+    windows = [[run.settled_average(f"level {level:+.3f} V", offset) for offset in WINDOW_OFFSETS]
+               for level, run in runs]
+    means = [sum(averages) / len(averages) for averages in windows]
+    span = (means[-1] - means[0]) / (inputs[-1] - inputs[0])
+    if span == 0:
+        raise MeasureError("transfer: the end levels are equal")
+
+    def deviation(code, u, low, high):
+        line = low + (high - low) * (u - inputs[0]) / (inputs[-1] - inputs[0])
+        return 100.0 * abs(code - line) / abs(2 * span)
+
+    level_worst = max(deviation(code, u, means[0], means[-1]) for code, u in zip(means, inputs))
+    window_worst = max(deviation(averages[k], u, windows[0][k], windows[-1][k])
+                       for k in range(len(WINDOW_OFFSETS)) for averages, u in zip(windows, inputs))
+    return inputs, means, span, level_worst, window_worst
+
+
+def static_transfer():
+    inputs, means, span, level_worst, window_worst = transfer_levels()
+    for u, code in zip(inputs, means):
+        print(f"code_at_{100 * u:+.1f}pct_fs = {code:.4f}")
+    try:
+        coefficients = transfer.fit_cubic(inputs, means)
+        hd2, hd3 = transfer.harmonic_dbc(coefficients)
+    except transfer.TransferError as error:
+        raise MeasureError(f"transfer: {error}") from None
+    print(f"span_codes = {2 * span:.4f}")
+    print(f"level_deviation_pct_fs = {level_worst:.4f}")
+    print(f"window_deviation_pct_fs = {window_worst:.4f}")
+    print(f"c3_over_c1 = {coefficients[3] / coefficients[1]:.6f}")
+    print(f"hd2_dbc = {hd2:.2f}")
+    print(f"hd3_dbc = {hd3:.2f}")
+
+
 def phase(inputs, low, high, after=0):
     """First and last sample index, from after on, with the input inside (low, high)."""
     inside = [i for i in range(after, len(inputs)) if low < inputs[i] < high]
@@ -227,7 +269,7 @@ def reset_state():
 
 
 BENCHES = {"convert": convert, "linearity": linearity, "recovery": recovery, "wake": wake,
-           "power": reset_state, "sleep": reset_state}
+           "power": reset_state, "sleep": reset_state, "transfer": static_transfer}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -23,14 +23,18 @@ xbpd vbp vbp aux aux sky130_fd_pr__pfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 
 ibn aux vbn 0.24u
 xbnd vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* VCO and buffer
-xvco ctl ph sleep vdda 0 ustov_vco
+* VCO and the buffers on its output and quadrature tap
+xvco ctl ph quad sleep vdda 0 ustov_vco
 xbuf ph out vbp vbn sleep vdda 0 ustov_buf
+xbufq quad qout vbp vbn sleep vdda 0 ustov_buf
 
-* flip-flop clock input and wire
+* flip-flop clock and data inputs and wires
 xfn ck out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfp ck out aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 cw out 0 5f
+xdn dq qout 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp dq qout aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+cwq qout 0 5f
 
 .control
 set num_threads=1

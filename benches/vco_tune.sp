@@ -36,13 +36,16 @@ xbpd vbp vbp aux aux sky130_fd_pr__pfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 
 ibn aux vbn 0.24u
 xbnd vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* VCO and buffer copies
-xvco1 ctl1 ph1 sleep vdd1 0 ustov_vco
+* VCO and buffer copies, the quadrature buffers on aux so that vdb carries one buffer
+xvco1 ctl1 ph1 quad1 sleep vdd1 0 ustov_vco
 xbuf1 ph1 out1 vbp vbn sleep vdb1 0 ustov_buf
-xvco2 ctl2 ph2 sleep vdd2 0 ustov_vco
+xbufq1 quad1 qout1 vbp vbn sleep aux 0 ustov_buf
+xvco2 ctl2 ph2 quad2 sleep vdd2 0 ustov_vco
 xbuf2 ph2 out2 vbp vbn sleep vdb2 0 ustov_buf
-xvco3 ctl3 ph3 sleep vdd3 0 ustov_vco
+xbufq2 quad2 qout2 vbp vbn sleep aux 0 ustov_buf
+xvco3 ctl3 ph3 quad3 sleep vdd3 0 ustov_vco
 xbuf3 ph3 out3 vbp vbn sleep vdb3 0 ustov_buf
+xbufq3 quad3 qout3 vbp vbn sleep aux 0 ustov_buf
 
 * flip-flop clock input and wire on each output
 xfn1 ck1 out1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,6 +57,17 @@ cw2 out2 0 5f
 xfn3 ck3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfp3 ck3 out3 aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 cw3 out3 0 5f
+
+* flip-flop data input and wire on each quadrature output
+xdn1 dq1 qout1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp1 dq1 qout1 aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+cwq1 qout1 0 5f
+xdn2 dq2 qout2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp2 dq2 qout2 aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+cwq2 qout2 0 5f
+xdn3 dq3 qout3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp3 dq3 qout3 aux aux sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+cwq3 qout3 0 5f
 
 .control
 set num_threads=1

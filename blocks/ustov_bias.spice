@@ -1,26 +1,36 @@
 * Ustov cascode bias mirror
-* The reference is a self-biased cascode: iref runs through xrr into the drain of xrc,
-* the cascode gate sits at the top of xrr and the sink gate at its bottom. Every branch
-* follows from iref alone, so the mirror has no loop and starts whenever sleep falls.
-.subckt ustov_bias iref vbp vbn vbnc sleep vdda vssa
-
-* reference
-xrc vbn iref x0 vssa sky130_fd_pr__nfet_01v8 w=16.67 l=1 ad=4.83 as=4.83 pd=33.92 ps=33.92  $ DAC cascode scaled by 1 uA / 0.24 uA
-xrs x0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=6.25 l=20 ad=1.81 as=1.81 pd=13.08 ps=13.08  $ DAC sink scaled by 1 uA / 0.24 uA
-xrr iref vbn vssa sky130_fd_pr__res_high_po w=0.69 l=240  $ about 115 kOhm, 1 uA lifts the cascode gate so sinks keep 60 mV over Vdsat at ff and cascodes 125 mV
-xrg iref vbnc vssa sky130_fd_pr__res_high_po w=0.69 l=10  $ about 5 kOhm, carries no DC, feeds the cascode gates
-
-* PMOS branch, 1.2 uA
-xbc vbp vbnc x1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ five DAC cascodes
-xbs x1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.18 as=2.18 pd=15.58 ps=15.58  $ five DAC sinks
-xpd vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ one gm tail unit, tails run at 4x
+.subckt ustov_bias iref nref vbp vbn vbnc sleep vdda vssa
 
 * invert sleep
 xsip sleepb sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for low leakage
 xsin sleepb sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long for low leakage
 
-* gates to their off rails in sleep
-xsh iref sleep vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the bench's 1 uA at a few mV, and vbn with it through xrr
+* reference path, opened in sleep
+xsw iref sleepb nref vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ series switch, standard Vt, wide to pass 1 uA with its source near 0.83 V at ss
+xrr nref vbn vssa sky130_fd_pr__res_high_po w=0.69 l=170  $ about 80 kOhm, lifts the cascode gates to split the DAC headroom between sink and cascode
+xrg nref vbnc vssa sky130_fd_pr__res_high_po w=0.69 l=10  $ about 5 kOhm, carries no DC, feeds the cell cascode gates
+
+* PMOS branch, two DAC units at 0.5 uA
+xbc1 vbp vbnc x1 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ DAC cell cascode
+xbs1 x1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ DAC cell sink, repeated so that narrow-width effects match
+xbc2 vbp vbnc x2 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xbc1
+xbs2 x2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xbs1
+xpd vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.4 of a gm tail unit at 0.5 uA, the tails' current density on 0.75 uA less than a whole unit
+
+* wake boost: pulls vbp down until a half tail unit out-draws one DAC unit,
+* which happens some 35 mV above the final vbp, then stays off
+xse bs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ half a tail unit, so it tracks the tails
+xsc bs vbnc y1 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ DAC cell cascode
+xss y1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ DAC cell sink, 0.25 uA against the sense
+xsl bs sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ starts the sense low at wake
+xnp1 bn sleep vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR of bs and sleep, long to cut crowbar while bs moves
+xnp2 boost bs bn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xnp1
+xnn1 boost sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xnp1
+xnn2 boost bs vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xnp1
+xbsw vbp boost z1 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ boost switch, wide enough to pass the sink current with little drop
+xbk z1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ boost sink, about 10 uA from vbn, slews the gates of the eleven l=20 tail units
+
+* lines to their off rails in sleep
 xup vbp sleepb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PMOS gates to vdda
 xdn vbnc sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cascode gates to vssa
 

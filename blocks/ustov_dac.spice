@@ -1,5 +1,5 @@
 * Ustov feedback current DAC
-.subckt ustov_dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlp ctln vbn vbnc sleep vdda vssa
+.subckt ustov_dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ctlp ctln vbn vbnc nref sleep vdda vssa
 
 * cell 0
 xia0 selb0 sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long for low leakage, edges far below 1 us
@@ -9,7 +9,7 @@ xid0 seld0 selb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xsp0 ctlp seld0 c0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ full gate drive, drop below 1 mV
 xsn0 ctln selb0 c0 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xsp0
 xcc0 c0 vbnc m0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion, saturated at 0.1 V
-xcs0 m0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 0.24 uA unit, long for 1/f noise
+xcs0 m0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 0.25 uA unit, long for 1/f noise and matching
 
 * cell 1
 xia1 selb1 sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as xia0
@@ -80,6 +80,16 @@ xsp7 ctlp seld7 c7 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsn7 ctln selb7 c7 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xsp0
 xcc7 c7 vbnc m7 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xcc0
 xcs7 m7 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xcs0
+
+* reference, four units at a quarter of iref each
+xrc0 vbn nref r0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cell cascode, gate at the top of the reference resistor
+xrs0 r0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ cell sink, diode through xrc0
+xrc1 vbn nref r1 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrc0
+xrs1 r1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrs0
+xrc2 vbn nref r2 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrc0
+xrs2 r2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrs0
+xrc3 vbn nref r3 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrc0
+xrs3 r3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrs0
 
 * sinks off in sleep
 xoff vbn sleep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pulls the sink gates to vssa

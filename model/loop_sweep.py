@@ -28,40 +28,47 @@ INPUT_CM_V = 0.4  # input common mode of the benches' sources
 QUARTER_SAMPLE_NS = 250.0
 WINDOW = post.WINDOW
 IDEAL_SPAN = post.IDEAL_SPAN
-TOLERANCE = post.TOLERANCE
+CELLS = 8
 
 # Bench timing in us and input levels in u, as in the convert, linearity, recovery and wake decks
-RESET_US = 1.0
-LEVEL_RUN_US = 54.0
+CONVERT_RUN_US = 54.0
 CONVERT_LEVELS = (-0.9, -0.45, 0.0, 0.45, 0.9)
+LINEARITY_RUN_US = 72.0
 LINEARITY_LEVELS = (-0.8, 0.0, 0.8)
 OVERDRIVE_HIGH = 1.5
 OVERDRIVE_LOW = -1.5
 RECOVERY_LEVEL = 0.5
-RECOVERY_RUN_US = 202.0
-RECOVERY_STOP_US = 288.0
+RECOVERY_RUN_US = 302.0
+RECOVERY_STOP_US = 388.0
 SWITCH_LOW_US = 51.0
 SWITCH_END_US = 101.0
 WAKE_RUN_US = 115.0
-WAKE_STOP_US = 230.0
+WAKE_STOP_US = 325.0
 WAKE_SLEEP_US = 115.0
 WAKE_RELEASE_US = 125.0
 
-# Recovery run 1 held on for 300 samples after the switch, to see past the bench's record
-LONG_RUN_US = 402.0
+# Ring model: the n4 tap's lag, and each signal's buffer and bridge delay into the logic
+# (ph_p, qd_p, ph_n, qd_n), uneven by up to 0.3 ns so that the synchronizers see skewed edges
+TAP_LAG = 4 / 14
+EDGE_DELAYS_NS = (1.0, 1.2, 1.3, 1.1)
+POLES_MHZ = (2.0, 5.0)
 
-# Limits of the specification and of the project's overdrive rows
+# Limits of the specification, the project's overdrive rows and the plan's floor budget
 FUNCTION_MIN = 0.5
 INL_LIMIT = 0.5
 RECOVERY_MAX = 100
 WAKE_MAX_US = 100.0
 OVERDRIVE_HIGH_MIN = 6.0
 OVERDRIVE_LOW_MAX = 2.0
+FLOOR_BUDGET = 0.25
+PER_SAMPLE_WINDOW_ERROR = 0.23
 
-K_SWEEP = (-40, -30, -20, -10, 0, 10, 20, 30, 40, 50)
-FINE_K = tuple(round(0.1 * step, 1) for step in range(-5, 11))
-FLOOR_BUDGET_NOMINAL = 0.15
-FLOOR_BUDGET = 0.3
+# K grid in % of nominal: whole steps over the loop's range, tenth steps about nominal and each corner
+K_LOWEST = -40
+K_HIGHEST = 50
+FINE_STEP = 0.1
+FINE_REACH = 1.0
+K_SANE = (-90.0, 200.0)
 
 # Review cases
 REVIEW_GAIN = 1.002
@@ -73,10 +80,10 @@ WRAP_GAINS = (1.4, 1.5)
 WRAP_STOP_US = 250.0
 
 COLUMNS = ("time", "clk_s", "code0", "code1", "code2", "code3", "valid", "rst_n", "sleep",
-           "inp_src", "inn_src", "fraction_p", "fraction_n")
+           "inp_src", "inn_src", "fraction_p", "fraction_n") + tuple(f"xch.sel{cell}" for cell in range(CELLS))
 
-Case = namedtuple("Case", "gain start_p start_n run_us stop_us levels switches wake_us sleep_us",
-                  defaults=((), -1.0, 0.0))
+Case = namedtuple("Case", "gain start_p start_n run_us stop_us levels switches wake_us sleep_us runs pole",
+                  defaults=((), -1.0, 0.0, 0, 0.0))
 Record = namedtuple("Record", "table segments runs")
 
 
@@ -88,6 +95,10 @@ def start_phases(count=PHASE_COUNT, seed=SEED):
         base = generator.random()
         phases.append(((base + k / count) % 1.0, base))
     return phases
+
+
+def gain_of(step):
+    return 1.0 + step / 100.0
 
 
 def ideal_span(gain):
@@ -103,42 +114,67 @@ def volts(u):
     return u * post.FULL_SCALE_V
 
 
+def fine_steps(centres, step=FINE_STEP, reach=FINE_REACH):
+    """K in tenth steps within reach of each centre, without the whole steps, sorted."""
+    count = round(reach / step)
+    steps = set()
+    for centre in centres:
+        if not K_SANE[0] < centre < K_SANE[1]:
+            raise MeasureError(f"K {centre:+g}% is outside {K_SANE[0]:+g}% to {K_SANE[1]:+g}%")
+        for i in range(-count, count + 1):
+            value = round(centre + i * step, 3)
+            if value != round(value):
+                steps.add(value)
+    return sorted(steps)
+
+
 # Cases of the benches
 
-def single_case(gain, phase, level, stop_us):
-    return Case(gain, phase[0], phase[1], stop_us, stop_us, (level,))
+def single_case(gain, phase, level, stop_us, pole=0.0):
+    return Case(gain, phase[0], phase[1], stop_us, stop_us, (level,), pole=pole)
 
 
-def level_case(gain, phase, levels):
-    """The convert or linearity bench, one run of 54 us a level."""
-    switches = tuple(LEVEL_RUN_US * k for k in range(1, len(levels)))
-    return Case(gain, phase[0], phase[1], LEVEL_RUN_US, LEVEL_RUN_US * len(levels), tuple(levels), switches)
+def level_case(gain, phase, levels, run_us, pole=0.0):
+    """The convert or linearity bench, one run from its own reset a level."""
+    switches = tuple(run_us * k for k in range(1, len(levels)))
+    return Case(gain, phase[0], phase[1], run_us, run_us * len(levels), tuple(levels), switches, pole=pole)
 
 
-def recovery_case(gain, phase, run_us=RECOVERY_RUN_US, stop_us=RECOVERY_STOP_US):
-    return Case(gain, phase[0], phase[1], run_us, stop_us, (OVERDRIVE_HIGH, OVERDRIVE_LOW, RECOVERY_LEVEL),
-                (SWITCH_LOW_US, SWITCH_END_US))
+def convert_case(gain, phase, pole=0.0):
+    return level_case(gain, phase, CONVERT_LEVELS, CONVERT_RUN_US, pole)
 
 
-def long_recovery_case(gain, phase):
-    return recovery_case(gain, phase, LONG_RUN_US, LONG_RUN_US)
+def linearity_case(gain, phase, pole=0.0):
+    return level_case(gain, phase, LINEARITY_LEVELS, LINEARITY_RUN_US, pole)
 
 
-def wake_case(gain, phase):
+def recovery_case(gain, phase, pole=0.0):
+    return Case(gain, phase[0], phase[1], RECOVERY_RUN_US, RECOVERY_STOP_US,
+                (OVERDRIVE_HIGH, OVERDRIVE_LOW, RECOVERY_LEVEL), (SWITCH_LOW_US, SWITCH_END_US), pole=pole)
+
+
+def wake_case(gain, phase, pole=0.0):
     return Case(gain, phase[0], phase[1], WAKE_RUN_US, WAKE_STOP_US, (RECOVERY_LEVEL,), (), WAKE_RELEASE_US,
-                WAKE_SLEEP_US)
+                WAKE_SLEEP_US, 2, pole)
 
 
 def run_count(case):
+    if case.runs:
+        return case.runs
     return math.ceil(case.stop_us / case.run_us - 1e-9)
 
 
 def plusargs(case):
     args = [f"+gain={case.gain:.9f}", f"+start_p={case.start_p:.9f}", f"+start_n={case.start_n:.9f}",
-            f"+run_us={case.run_us:.6f}", f"+reset_us={RESET_US:.6f}", f"+stop_us={case.stop_us:.6f}",
-            f"+sleep_us={case.sleep_us:.6f}", f"+wake_us={case.wake_us:.6f}"]
+            f"+run_us={case.run_us:.6f}", f"+runs={run_count(case)}", f"+stop_us={case.stop_us:.6f}",
+            f"+sleep_us={case.sleep_us:.6f}", f"+wake_us={case.wake_us:.6f}", f"+pole_mhz={case.pole:.6f}",
+            f"+tap_lag={TAP_LAG:.9f}"]
+    for name, delay in zip(("ph_p", "qd_p", "ph_n", "qd_n"), EDGE_DELAYS_NS):
+        args.append(f"+{name}_ns={delay:.4f}")
     if not 1 <= len(case.levels) <= 5 or len(case.switches) != len(case.levels) - 1:
         raise MeasureError(f"{len(case.levels)} levels with {len(case.switches)} switches")
+    if case.pole < 0:
+        raise MeasureError(f"ring pole {case.pole} MHz is negative")
     for index, level in enumerate(case.levels):
         args.append(f"+level{index}={level:.6f}")
     for index, switch in enumerate(case.switches, start=1):
@@ -154,6 +190,15 @@ def _bit(field, what):
     return int(field)
 
 
+def _cells(field, what):
+    """DAC select voltages from the row's sel word, sel7 first; an unknown word reads half way."""
+    if len(field) != CELLS or any(bit not in "01xz" for bit in field):
+        raise MeasureError(f"{what} reads {field}")
+    if any(bit in "xz" for bit in field):
+        return [VDD / 2] * CELLS
+    return [VDD * int(bit) for bit in reversed(field)]
+
+
 def parse_rows(text):
     """Record table and end figures of one run of the testbench."""
     table = {name: [] for name in COLUMNS}
@@ -161,14 +206,16 @@ def parse_rows(text):
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] == "row":
-            if len(fields) != 10:
+            if len(fields) != 11:
                 raise MeasureError(f"garbled row: {line!r}")
             time, clk_s, code, valid, rst_n, sleep = fields[1:7]
             try:
-                time, u, fraction_p, fraction_n = (float(value) for value in (time, *fields[7:]))
+                time, u, fraction_p, fraction_n = (float(value) for value in (time, *fields[7:10]))
             except ValueError:
                 raise MeasureError(f"garbled row: {line!r}") from None
-            valid = _bit(valid, f"valid at {time} ns")
+            # An output read unknown, before the first reset edge, sits half way so that no sample can take it
+            unknown = valid in ("x", "z")
+            valid = 0 if unknown else _bit(valid, f"valid at {time} ns")
             if code.isdigit():
                 code = int(code)
             elif valid:
@@ -179,8 +226,10 @@ def parse_rows(text):
                 raise MeasureError(f"row at {time} ns is out of order")
             row = [time * 1e-9, VDD * _bit(clk_s, f"clk_s at {time} ns")]
             row += [VDD * ((code >> bit) & 1) for bit in range(4)]
-            row += [VDD * valid, VDD * _bit(rst_n, f"rst_n at {time} ns"), VDD * _bit(sleep, f"sleep at {time} ns")]
+            row += [VDD / 2 if unknown else VDD * valid, VDD * _bit(rst_n, f"rst_n at {time} ns"),
+                    VDD * _bit(sleep, f"sleep at {time} ns")]
             row += [INPUT_CM_V + volts(u) / 2, INPUT_CM_V - volts(u) / 2, fraction_p, fraction_n]
+            row += _cells(fields[10], f"sel at {time} ns")
             for name, value in zip(COLUMNS, row):
                 table[name].append(value)
         elif len(fields) == 3 and fields[1] == "=":
@@ -214,6 +263,10 @@ def parse_run(text, case):
     """The run's table split into its runs from reset, as the benches split theirs."""
     table, figures = parse_rows(text)
     check_figures(figures, case)
+    cells = measure.cells_at_first_reset(table)
+    if cells != post.RESET_CELLS:
+        raise MeasureError(f"the DAC holds {cells} cells on ctlp at the end of the first reset, "
+                           f"{post.RESET_CELLS} expected")
     samples = measure.codes_at_samples(table)
     segments = measure.reset_segments(table)
     if len(segments) != run_count(case):
@@ -238,7 +291,7 @@ class Runner:
         result = subprocess.run(["vvp", "-n", self.binary] + plusargs(case),
                                 capture_output=True, text=True, check=False)
         if result.returncode != 0:
-            raise MeasureError(f"vvp failed on {case}: {result.stderr.strip()}")
+            raise MeasureError(f"vvp failed on {case}: {result.stderr.strip() or result.stdout[-400:]}")
         with self.lock:
             self.count += 1
         return parse_run(result.stdout, case)
@@ -251,64 +304,88 @@ class Runner:
 
 # Figures as the benches take them
 
-def level_averages(record, levels):
-    """Settled average of each run by rising input, the convert and linearity benches' way."""
+def level_runs(record, levels):
+    """Runs of a level record by rising input, each checked against its level."""
     runs = sorted(record.runs, key=lambda run: run.inputs[-1])
     if len(runs) != len(levels):
         raise MeasureError(f"{len(runs)} runs for {len(levels)} levels")
     for run, level in zip(runs, sorted(levels)):
         if abs(run.inputs[-1] - volts(level)) > 1e-6:
             raise MeasureError(f"a run ends at {run.inputs[-1]:.4f} V, {volts(level):.4f} V expected")
-    return [run.settled_average(f"level {run.inputs[-1]:+.3f} V") for run in runs]
+    return runs
 
 
-def settled_count(averages, reference):
+def level_averages(record, levels, offset=0):
+    """Averaged code of each level from one window start, the convert and linearity benches' way."""
+    return [run.settled_average(f"level {run.inputs[-1]:+.3f} V", offset) for run in level_runs(record, levels)]
+
+
+def window_offsets(record, levels):
+    """Every window start, counted from the settled sample, that all levels' records hold."""
+    shortest = min(len(run.codes()[1]) for run in level_runs(record, levels))
+    last = shortest - post.SETTLE_SAMPLES - WINDOW
+    if last < 0:
+        raise MeasureError(f"{shortest} valid codes hold no settled window")
+    return range(last + 1)
+
+
+def convert_figure(record):
+    return measure.step_uniformity(level_averages(record, CONVERT_LEVELS))
+
+
+def linearity_figures(record, gain):
+    """The bench's end-point deviation, and the floor over every window start.
+
+    The bench takes the worst of its five window starts, the same start at the three levels.
+    The floor takes every start in the record the same way, and window gives the worst
+    distance of one level's window from its ideal code, in % of the ideal span.
+    """
+    inl = max(measure.end_point_inl(*level_averages(record, LINEARITY_LEVELS, offset))
+              for offset in post.WINDOW_OFFSETS)
+    offsets = window_offsets(record, LINEARITY_LEVELS)
+    windows = [level_averages(record, LINEARITY_LEVELS, offset) for offset in offsets]
+    floor = max(measure.end_point_inl(*levels) for levels in windows)
+    span = ideal_span(gain)
+    deviations = [100.0 * max(abs(levels[index] - ideal_code(gain, level)) for levels in windows) / span
+                  for index, level in enumerate(LINEARITY_LEVELS)]
+    return {"inl": inl, "floor": floor, "deviations": deviations, "window": max(deviations),
+            "offsets": len(offsets)}
+
+
+def settled_count(averages, reference, band):
     """Samples to the end of the first window that stays inside the band, or None."""
     if not averages:
         raise MeasureError("no averaged code to count")
-    if abs(averages[-1] - reference) > TOLERANCE:
+    if abs(averages[-1] - reference) > band:
         return None
-    return measure.settle_index(averages, reference, TOLERANCE) + WINDOW
+    return measure.settle_index(averages, reference, band) + WINDOW
 
 
-def recovery_figures(record, long_record=None):
+def recovery_figures(record):
     """Reference, overdrive codes and recovery samples as the recovery bench takes them.
 
-    With the long record it also gives the count over 300 samples, the wander of the settled
-    average from the reference, and the count against the long record's own settled mean.
+    It also gives the count against the record's own settled mean, taken from RECOVERY_MAX
+    samples after the switch, and the wander of the settled average from the reference.
     """
     if len(record.runs) != 2:
         raise MeasureError(f"recovery: {len(record.runs)} runs from reset, 2 expected")
     overdrive, settled = record.runs
     reference = settled.reference()
+    band = post.settling_band(reference)
     _, codes, inputs = post.valid_part(overdrive)
     (high_first, high_last), low, (end_first, _) = post.overdrive_phases(inputs)
     ends = post.overdrive_codes(codes, (high_first, high_last), low)
-    figures = {"reference": reference, "one_window": settled.settled_average("reference"),
-               "high": ends["overdrive_high_code"], "low": ends["overdrive_low_code"]}
-    figures["high_lowest"] = min(measure.sliding_triangular_average(codes[high_first:high_last + 1]))
     averages = measure.sliding_triangular_average(codes[end_first:])
-    figures["samples"] = settled_count(averages, reference)
-    figures["samples_one_window"] = settled_count(averages, figures["one_window"])
-    if long_record is None:
-        return figures
-
-    # Count over the long record, which must follow the bench's run up to its end
-    _, long_codes, long_inputs = post.valid_part(long_record.runs[0])
-    if long_codes[:len(codes)] != codes:
-        raise MeasureError("recovery: the long record does not follow the bench's run")
-    long_end = post.overdrive_phases(long_inputs)[2][0]
-    long_averages = measure.sliding_triangular_average(long_codes[long_end:])
-    if len(long_averages) < 2 * RECOVERY_MAX:
-        raise MeasureError("recovery: the long record is too short")
-    settled_averages = long_averages[RECOVERY_MAX - WINDOW:]
-    own = sum(settled_averages) / len(settled_averages)
-    figures["long"] = settled_count(long_averages, reference)
-    figures["wander"] = 100.0 * max(abs(value - reference) for value in settled_averages) / IDEAL_SPAN
-    figures["wander_one_window"] = 100.0 * max(abs(value - figures["one_window"])
-                                               for value in settled_averages) / IDEAL_SPAN
-    figures["own"] = settled_count(long_averages, own)
-    return figures
+    if len(averages) < 2 * RECOVERY_MAX - WINDOW:
+        raise MeasureError(f"recovery: {len(averages)} windows after the switch, too short a record")
+    later = averages[RECOVERY_MAX - WINDOW:]
+    own = sum(later) / len(later)
+    span = post.measured_span(reference)
+    return {"reference": reference, "band": band, "high": ends["overdrive_high_code"],
+            "low": ends["overdrive_low_code"],
+            "high_lowest": min(measure.sliding_triangular_average(codes[high_first:high_last + 1])),
+            "samples": settled_count(averages, reference, band), "own": settled_count(averages, own, band),
+            "wander": 100.0 * max(abs(value - reference) for value in later) / span}
 
 
 def wake_figures(record):
@@ -320,9 +397,10 @@ def wake_figures(record):
         raise MeasureError(f"wake: {len(record.runs)} runs from reset, 2 expected")
     settled, waking = record.runs
     reference = post.wake_reference(record.table, settled)
+    band = post.settling_band(reference)
     release, times, codes = post.wake_release(record.table, waking)
     averages = measure.sliding_triangular_average(codes)
-    count = settled_count(averages, reference)
+    count = settled_count(averages, reference, band)
     figures = {"reference": reference, "valid_us": (times[0] - release) * 1e6, "wake_us": None}
     if count is not None:
         figures["wake_us"] = (times[count - 1] - release) * 1e6
@@ -335,13 +413,6 @@ def valid_fractions(record, run=0):
     rows = [edges[i] for i in record.segments[run]]
     first = next(i for i, row in enumerate(rows) if record.table["valid"][row] > VDD / 2)
     return [record.table["fraction_n"][row] for row in rows[first:]]
-
-
-def deviations(gain, averages, levels):
-    """Worst distance of each level's average from the ideal code, in % of the ideal span."""
-    span = ideal_span(gain)
-    return [100.0 * max(abs(value - ideal_code(gain, level)) for value in column) / span
-            for level, column in zip(levels, zip(*averages))]
 
 
 def worst(values, key=lambda value: value, highest=True):
@@ -376,96 +447,78 @@ def verdict(passed):
     return "pass" if passed else "FAIL"
 
 
-
 # Sweeps
 
-def k_sweep(runner, phases, sweep):
-    print("\nK sweep: convert and linearity benches, worst of the start phases")
-    print(f"{'K':>6} {'function':>9} {'phase':>6} {'func3':>7} {'inl':>7} {'phase':>6} "
-          f"{'dev10':>7} {'dev50':>7} {'dev90':>7}  result")
-    results = {}
-    for step in sweep:
-        gain = 1.0 + step / 100.0
-        convert = runner.map(lambda phase: measure.step_uniformity(
-            level_averages(runner.record(level_case(gain, phase, CONVERT_LEVELS)), CONVERT_LEVELS)), phases)
-        linearity = runner.map(lambda phase: level_averages(
-            runner.record(level_case(gain, phase, LINEARITY_LEVELS)), LINEARITY_LEVELS), phases)
-        three = [measure.step_uniformity(levels) for levels in linearity]
-        inl = [measure.end_point_inl(*levels) for levels in linearity]
-        function_index, function = worst(convert, highest=False)
-        function_three = worst(three, highest=False)[1]
-        inl_index, inl_worst = worst(inl)
-        levels = deviations(gain, linearity, LINEARITY_LEVELS)
-        passed = min(function, function_three) >= FUNCTION_MIN and inl_worst <= INL_LIMIT
-        results[step] = {"function": function, "function_three": function_three, "inl": inl_worst,
-                         "deviations": levels, "passed": passed}
-        print(f"{step:+5d}% {function:9.4f} {function_index:6d} {function_three:7.4f} {inl_worst:7.4f} "
-              f"{inl_index:6d} {levels[0]:7.4f} {levels[1]:7.4f} {levels[2]:7.4f}  {verdict(passed)}",
-              flush=True)
-    return results
+def bench_point(runner, phases, step, pole):
+    """Every whole-channel bench at one K, worst of the start phases."""
+    gain = gain_of(step)
+    work = [(kind, phase) for kind in ("convert", "linearity", "recovery", "wake") for phase in phases]
+
+    def run(item):
+        kind, phase = item
+        if kind == "convert":
+            return convert_figure(runner.record(convert_case(gain, phase, pole)))
+        if kind == "linearity":
+            return linearity_figures(runner.record(linearity_case(gain, phase, pole)), gain)
+        if kind == "recovery":
+            return recovery_figures(runner.record(recovery_case(gain, phase, pole)))
+        return wake_figures(runner.record(wake_case(gain, phase, pole)))
+
+    results = runner.map(run, work)
+    count = len(phases)
+    convert, linearity, recovery, wake = (results[k * count:(k + 1) * count] for k in range(4))
+    point = {"function": worst(convert, highest=False)[1]}
+    point.update(linearity_point(linearity))
+    index, slowest = worst(recovery, key=lambda f: count_key(f["samples"]))
+    point.update({"recovery": slowest["samples"], "recovery_phase": index,
+                  "own": worst(recovery, key=lambda f: count_key(f["own"]))[1]["own"],
+                  "wander": max(f["wander"] for f in recovery),
+                  "high": min(f["high"] for f in recovery), "low": max(f["low"] for f in recovery)})
+    index, late = worst(wake, key=lambda f: count_key(f["wake_us"]))
+    point.update({"wake_us": late["wake_us"], "wake_phase": index, "valid_us": late["valid_us"]})
+    point["passed"] = (point["function"] >= FUNCTION_MIN and point["inl"] <= INL_LIMIT
+                       and point["recovery"] is not None and point["recovery"] <= RECOVERY_MAX
+                       and point["high"] >= OVERDRIVE_HIGH_MIN and point["low"] <= OVERDRIVE_LOW_MAX
+                       and point["wake_us"] is not None and point["wake_us"] <= WAKE_MAX_US)
+    return point
 
 
-def recovery_sweep(runner, phases, sweep):
-    print("\nrecovery: +150% FS, -150% FS from 51 us, +50% FS from 101 us, reference run from 202 us, "
-          "worst of the start phases")
-    print(f"{'K':>6} {'samples':>8} {'phase':>6} {'one':>5} {'long':>5} {'own':>5} {'wander':>7} "
-          f"{'wander1':>8} {'high':>7} {'low':>7} {'lowest':>7}  result")
-    results = {}
-    for step in sweep:
-        gain = 1.0 + step / 100.0
-        figures = runner.map(lambda phase: recovery_figures(
-            runner.record(recovery_case(gain, phase)), runner.record(long_recovery_case(gain, phase))), phases)
-        index, slowest = worst(figures, key=lambda f: count_key(f["samples"]))
-        result = {"samples": slowest["samples"], "phase": index}
-        for name in ("samples_one_window", "long", "own"):
-            result[name] = worst(figures, key=lambda f: count_key(f[name]))[1][name]
-        for name in ("wander", "wander_one_window", "high", "high_lowest"):
-            pick = max if name.startswith("wander") else min
-            result[name] = pick(f[name] for f in figures)
-        result["low"] = max(f["low"] for f in figures)
-        result["references"] = [f["reference"] for f in figures]
-        result["passed"] = (result["samples"] is not None and result["samples"] <= RECOVERY_MAX
-                            and result["high"] >= OVERDRIVE_HIGH_MIN and result["low"] <= OVERDRIVE_LOW_MAX)
-        results[step] = result
-        print(f"{step:+5d}% {show(result['samples']):>8} {index:6d} {show(result['samples_one_window']):>5} "
-              f"{show(result['long']):>5} {show(result['own']):>5} {result['wander']:7.3f} "
-              f"{result['wander_one_window']:8.3f} {result['high']:7.4f} {result['low']:7.4f} "
-              f"{result['high_lowest']:7.4f}  {verdict(result['passed'])}", flush=True)
-    return results
+def linearity_point(figures):
+    """Worst of the start phases for the linearity figures."""
+    inl_index, inl = worst([f["inl"] for f in figures])
+    floor_index, floor = worst([f["floor"] for f in figures])
+    return {"inl": inl, "inl_phase": inl_index, "floor": floor, "floor_phase": floor_index,
+            "window": max(f["window"] for f in figures),
+            "deviations": [max(f["deviations"][i] for f in figures) for i in range(len(LINEARITY_LEVELS))]}
 
 
-def wake_sweep(runner, phases, sweep):
-    print(f"\nwake: +50% FS, reference run from reset, then asleep from {WAKE_SLEEP_US:g} to {WAKE_RELEASE_US:g} us, "
-          "worst of the start phases")
-    print(f"{'K':>6} {'wake_us':>8} {'phase':>6} {'best':>7} {'valid':>7}  result")
-    results = {}
-    for step in sweep:
-        gain = 1.0 + step / 100.0
-        figures = runner.map(lambda phase: wake_figures(runner.record(wake_case(gain, phase))), phases)
-        index, slowest = worst(figures, key=lambda f: count_key(f["wake_us"]))
-        fastest = worst(figures, key=lambda f: count_key(f["wake_us"]), highest=False)[1]
-        passed = slowest["wake_us"] is not None and slowest["wake_us"] <= WAKE_MAX_US
-        results[step] = {"wake_us": slowest["wake_us"], "best": fastest["wake_us"],
-                         "valid_us": slowest["valid_us"], "passed": passed}
-        print(f"{step:+5d}% {show(slowest['wake_us'], '{:.2f}'):>8} {index:6d} "
-              f"{show(fastest['wake_us'], '{:.2f}'):>7} {slowest['valid_us']:7.2f}  {verdict(passed)}", flush=True)
-    return results
-
-
-def floor_sweep(runner, phases, steps):
-    print(f"\nfloor near nominal K: linearity bench over {len(phases)} start phases")
-    print(f"{'K':>7} {'inl':>7} {'phase':>6} {'dev10':>7} {'dev50':>7} {'dev90':>7}")
+def bench_sweep(runner, phases, steps, pole):
+    print(f"\nK sweep, ring pole {pole:g} MHz: every bench, worst of {len(phases)} start phases")
+    print(f"{'K':>7} {'function':>9} {'inl':>7} {'floor':>7} {'window':>7} {'recovery':>9} {'own':>5} "
+          f"{'wander':>7} {'high':>7} {'low':>7} {'wake_us':>8}  result")
     results = {}
     for step in steps:
-        gain = 1.0 + step / 100.0
-        averages = runner.map(lambda phase: level_averages(
-            runner.record(level_case(gain, phase, LINEARITY_LEVELS)), LINEARITY_LEVELS), phases)
-        inl = [measure.end_point_inl(*levels) for levels in averages]
-        index, highest = worst(inl)
-        levels = deviations(gain, averages, LINEARITY_LEVELS)
-        results[step] = {"inl": highest, "deviations": levels}
-        print(f"{step:+6.1f}% {highest:7.4f} {index:6d} {levels[0]:7.4f} {levels[1]:7.4f} {levels[2]:7.4f}",
-              flush=True)
+        point = bench_point(runner, phases, step, pole)
+        results[step] = point
+        print(f"{step:+6.1f}% {point['function']:9.4f} {point['inl']:7.4f} {point['floor']:7.4f} "
+              f"{point['window']:7.4f} {show(point['recovery']):>9} {show(point['own']):>5} {point['wander']:7.3f} "
+              f"{point['high']:7.4f} {point['low']:7.4f} {show(point['wake_us'], '{:.2f}'):>8}  "
+              f"{verdict(point['passed'])}", flush=True)
+    return results
+
+
+def floor_sweep(runner, phases, steps, pole):
+    print(f"\nfloor in tenth steps of K, ring pole {pole:g} MHz: linearity bench over {len(phases)} start phases")
+    print(f"{'K':>7} {'inl':>7} {'floor':>7} {'phase':>6} {'window':>7} {'dev10':>7} {'dev50':>7} {'dev90':>7}")
+    results = {}
+    for step in steps:
+        gain = gain_of(step)
+        point = linearity_point(runner.map(
+            lambda phase: linearity_figures(runner.record(linearity_case(gain, phase, pole)), gain), phases))
+        results[step] = point
+        deviations = point["deviations"]
+        print(f"{step:+6.2f}% {point['inl']:7.4f} {point['floor']:7.4f} {point['floor_phase']:6d} "
+              f"{point['window']:7.4f} {deviations[0]:7.4f} {deviations[1]:7.4f} {deviations[2]:7.4f}", flush=True)
     return results
 
 
@@ -489,12 +542,12 @@ def mid_scale_errors(record):
     return errors, at_wrap
 
 
-def review_window(runner, count):
+def review_window(runner, count, pole):
     """Mid-scale error of the window that starts as VCO_n's phase wraps, and of every window."""
-    print(f"\nreview case 1: u = 0, K {percent(REVIEW_GAIN):+.1f}%, VCO_p leading by {REVIEW_LEAD} cycle, "
-          f"{count} start phases, {REVIEW_STOP_US:g} us from reset")
+    print(f"\nreview case 1, ring pole {pole:g} MHz: u = 0, K {percent(REVIEW_GAIN):+.1f}%, VCO_p leading VCO_n by "
+          f"{REVIEW_LEAD} cycle, {count} start phases, {REVIEW_STOP_US:g} us from reset")
     results = runner.map(lambda phase: mid_scale_errors(
-        runner.record(single_case(REVIEW_GAIN, phase, 0.0, REVIEW_STOP_US))), review_phases(count))
+        runner.record(single_case(REVIEW_GAIN, phase, 0.0, REVIEW_STOP_US, pole))), review_phases(count))
     anywhere = [error for errors, _ in results for error in errors]
     at_wrap = [error for _, wraps in results for error in wraps]
     if not at_wrap:
@@ -506,9 +559,9 @@ def review_window(runner, count):
     print(f"review1_wrap_worst_pct_fs = {wrap_worst:.4f}")
     print(f"review1_wrap_mean_pct_fs = {mean_wrap:.4f}")
     print(f"review1_any_worst_pct_fs = {any_worst:.4f}")
-    print(f"claimed error = {REVIEW_CLAIM} % FS, model's worst = {abs(any_worst):.4f} % FS", flush=True)
-    return {"wrap": wrap_worst, "mean": mean_wrap, "any": any_worst, "windows": len(anywhere),
-            "wraps": len(at_wrap)}
+    print(f"error with a one-cycle readout = {REVIEW_CLAIM} % FS, model's worst = {abs(any_worst):.4f} % FS",
+          flush=True)
+    return {"wrap": wrap_worst, "mean": mean_wrap, "any": any_worst}
 
 
 def overdrive_figures(record):
@@ -516,14 +569,15 @@ def overdrive_figures(record):
     return min(measure.sliding_triangular_average(codes)), codes[WINDOW:]
 
 
-def review_wrap(runner, phases):
+def review_wrap(runner, phases, pole):
     """Lowest averaged code during a long +150% FS overdrive at high K."""
-    print(f"\nreview case 2: +150% FS for {WRAP_STOP_US:g} us from reset, {len(phases)} start phases")
+    print(f"\nreview case 2, ring pole {pole:g} MHz: +150% FS for {WRAP_STOP_US:g} us from reset, "
+          f"{len(phases)} start phases")
     print(f"{'K':>6} {'lowest':>7} {'phase':>6} {'mean':>7} {'min code':>9}  result")
     results = {}
     for gain in WRAP_GAINS:
         figures = runner.map(lambda phase: overdrive_figures(
-            runner.record(single_case(gain, phase, OVERDRIVE_HIGH, WRAP_STOP_US))), phases)
+            runner.record(single_case(gain, phase, OVERDRIVE_HIGH, WRAP_STOP_US, pole))), phases)
         index, floor = worst([lowest for lowest, _ in figures], highest=False)
         codes = [code for _, tail in figures for code in tail]
         mean = sum(codes) / len(codes)
@@ -534,11 +588,11 @@ def review_wrap(runner, phases):
     return results
 
 
-def check_model(runner):
+def check_model(runner, pole):
     """Long-run mean code against the loop's steady state, both signs and two gains."""
-    print("model check: long-run mean code against 4 + g u / (1 + 2 d)")
+    print(f"model check, ring pole {pole:g} MHz: long-run mean code against 4 + g u / (1 + 2 d)")
     points = ((1.0, 0.5), (1.0, -0.5), (1.4, 0.9), (0.6, -0.9))
-    means = runner.map(lambda point: sum(runner.record(single_case(point[0], (0.3, 0.8), point[1], 341.0))
+    means = runner.map(lambda point: sum(runner.record(single_case(point[0], (0.3, 0.8), point[1], 341.0, pole))
                                          .runs[0].codes()[1][-256:]) / 256, points)
     misses = 0
     for (gain, u), mean in zip(points, means):
@@ -567,66 +621,100 @@ class Tee:
         self.log.flush()
 
 
-def summary(sweep, recovery, wake, fine, window, wrap):
-    nominal = fine[0.0]["inl"]
-    over_k = max(max(value["inl"] for value in sweep.values()), max(value["inl"] for value in fine.values()))
-    function_worst = min(min(value["function"], value["function_three"]) for value in sweep.values())
-    inl_worst = max(value["inl"] for value in sweep.values())
-    slowest = worst(list(recovery.values()), key=lambda f: count_key(f["samples"]))[1]["samples"]
-    one = worst(list(recovery.values()), key=lambda f: count_key(f["samples_one_window"]))[1]["samples_one_window"]
-    own = worst(list(recovery.values()), key=lambda f: count_key(f["own"]))[1]["own"]
-    wake_worst = worst(list(wake.values()), key=lambda f: count_key(f["wake_us"]))[1]["wake_us"]
-    failed = {name: [step for step, value in results.items() if not value["passed"]]
-              for name, results in (("function or deviation", sweep), ("recovery", recovery), ("wake", wake))}
-    wrap_fails = [gain for gain, value in wrap.items() if not value["passed"]]
-    print("\nsummary")
-    print(f"function_worst = {function_worst:.4f}")
-    print(f"inl_worst_pct_fs = {inl_worst:.4f}")
-    print(f"floor_nominal_pct_fs = {nominal:.4f}")
-    print(f"floor_over_k_pct_fs = {over_k:.4f}")
-    print(f"recovery_worst_samples = {show(slowest)}")
-    print(f"recovery_one_window_worst_samples = {show(one)}")
-    print(f"recovery_own_worst_samples = {show(own)}")
-    print(f"overdrive_high_lowest_code = {min(value['high'] for value in recovery.values()):.4f}")
-    print(f"overdrive_low_highest_code = {max(value['low'] for value in recovery.values()):.4f}")
-    print(f"wake_worst_us = {show(wake_worst, '{:.2f}')}")
+def near(results, centre, reach=FINE_REACH):
+    """Entries of a K-keyed table within reach of a centre."""
+    return {step: value for step, value in results.items() if abs(step - centre) <= reach + 1e-9}
+
+
+def floor_summary(floors, corners):
+    """Worst floor over K, about nominal and about each corner, and at the lowest corner."""
+    index, steps = worst(list(floors.items()), key=lambda item: item[1]["floor"])
+    lines = [f"floor_worst_pct_fs = {steps[1]['floor']:.4f}   (K {steps[0]:+.2f}%)"]
+    for name, centre in [("nominal", 0.0)] + [(f"corner {value:+g}%", value) for value in corners]:
+        around = near(floors, centre)
+        step, value = worst(list(around.items()), key=lambda item: item[1]["floor"])[1]
+        lines.append(f"floor within 1% of {name} = {value['floor']:.4f}% FS at K {step:+.2f}%, "
+                     f"window {max(v['window'] for v in around.values()):.4f}% FS")
+    if corners:
+        lowest = min(corners)
+        around = near(floors, lowest)
+        step, value = worst(list(around.items()), key=lambda item: item[1]["floor"])[1]
+        state = "exceeds" if value["floor"] > FLOOR_BUDGET else "meets"
+        lines.append(f"floor_lowest_corner_pct_fs = {value['floor']:.4f}   (K {step:+.2f}%, lowest corner "
+                     f"{lowest:+g}%): {state} the {FLOOR_BUDGET}% FS budget")
+    else:
+        lines.append("no corner K given, so the floor is not judged at the lowest corner")
+    return lines
+
+
+def summary(pole, sweep, fine, window, wrap, corners):
+    floors = dict(sweep)
+    floors.update(fine)
+    failed = [step for step, value in sweep.items() if not value["passed"]]
+    print(f"\nsummary, ring pole {pole:g} MHz")
+    print(f"function_worst = {min(v['function'] for v in sweep.values()):.4f}")
+    print(f"inl_worst_pct_fs = {max(v['inl'] for v in floors.values()):.4f}")
+    print(f"window_worst_pct_fs = {max(v['window'] for v in floors.values()):.4f}   "
+          f"(per-sample model {PER_SAMPLE_WINDOW_ERROR})")
+    for line in floor_summary(floors, corners):
+        print(line)
+    print(f"recovery_worst_samples = {show(worst(list(sweep.values()), key=lambda v: count_key(v['recovery']))[1]['recovery'])}")
+    print(f"recovery_own_worst_samples = {show(worst(list(sweep.values()), key=lambda v: count_key(v['own']))[1]['own'])}")
+    print(f"overdrive_high_lowest_code = {min(v['high'] for v in sweep.values()):.4f}")
+    print(f"overdrive_low_highest_code = {max(v['low'] for v in sweep.values()):.4f}")
+    print(f"wake_worst_us = {show(worst(list(sweep.values()), key=lambda v: count_key(v['wake_us']))[1]['wake_us'], '{:.2f}')}")
     print(f"review1_any_worst_pct_fs = {window['any']:.4f}")
     print(f"review2_lowest_code = {min(value['lowest'] for value in wrap.values()):.4f}")
-    print(f"floor at nominal K {'exceeds' if nominal > FLOOR_BUDGET_NOMINAL else 'meets'} "
-          f"the {FLOOR_BUDGET_NOMINAL}% FS budget")
-    print(f"floor over K {'exceeds' if over_k > FLOOR_BUDGET else 'meets'} the {FLOOR_BUDGET}% FS budget")
-    print(f"floor {'exceeds' if over_k > INL_LIMIT else 'is inside'} the specification's {INL_LIMIT}% FS limit")
-    for name, steps in failed.items():
-        print(f"{name} fails at K {', '.join(f'{step:+d}%' for step in steps) or 'none'}")
-    print(f"overdrive wrap fails at K {', '.join(f'{percent(gain):+.0f}%' for gain in wrap_fails) or 'none'}")
+    print(f"benches fail at K {', '.join(f'{step:+.0f}%' for step in failed) or 'none'}", flush=True)
 
 
-def main():
+def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--binary", default=os.path.join(ROOT, "build", "model", "ustov_loop_sweep_tb.vvp"))
-    parser.add_argument("--phases", type=int, default=PHASE_COUNT)
+    parser.add_argument("--phases", type=int, default=PHASE_COUNT, help="start phases (40)")
+    parser.add_argument("--poles", type=float, nargs="+", default=list(POLES_MHZ),
+                        help="ctl poles of the rings in MHz, 0 for none (2 5)")
+    parser.add_argument("--corner-k", type=float, nargs="*", default=[],
+                        help="each corner's measured K in %% of nominal, for the tenth steps about it")
+    parser.add_argument("--k", type=float, nargs="+", default=None,
+                        help="whole-bench K points in %% instead of -40 to +50 in 1%% steps")
     parser.add_argument("--log", help="also write the report to this file")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
+    if args.phases < 1:
+        parser.error(f"--phases {args.phases}: at least one start phase is needed")
+    if any(pole < 0 for pole in args.poles):
+        parser.error("--poles: a ring pole cannot be negative")
+    for value in list(args.corner_k) + list(args.k or []):
+        if not K_SANE[0] < value < K_SANE[1]:
+            parser.error(f"K {value:+g}% is outside {K_SANE[0]:+g}% to {K_SANE[1]:+g}%")
+    return args
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    runner = Runner(args.binary)
     if args.log:
         sys.stdout = Tee(args.log)
 
-    runner = Runner(args.binary)
     phases = start_phases(args.phases)
+    coarse = [float(step) for step in range(K_LOWEST, K_HIGHEST + 1)] if args.k is None else sorted(args.k)
+    fine = [step for step in fine_steps([0.0] + list(args.corner_k)) if step not in coarse]
     started = datetime.datetime.now(datetime.timezone.utc)
     print(f"loop sweep: {len(phases)} start phases from seed {SEED}, {WORKERS} vvp runs at once, "
           f"started {started:%Y-%m-%d %H:%M} UTC")
-    check_model(runner)
+    print(f"ring poles {', '.join(f'{pole:g}' for pole in args.poles)} MHz, tap lag {TAP_LAG:.4f} cycle, "
+          f"edge delays {', '.join(f'{delay:g}' for delay in EDGE_DELAYS_NS)} ns (ph_p, qd_p, ph_n, qd_n)")
+    print(f"corner K {', '.join(f'{value:+g}%' for value in args.corner_k) or 'none given'}; "
+          f"{len(coarse)} whole-bench points and {len(fine)} tenth steps")
 
-    # Run the sweeps and review cases
-    sweep = k_sweep(runner, phases, K_SWEEP)
-    recovery = recovery_sweep(runner, phases, K_SWEEP)
-    wake = wake_sweep(runner, phases, K_SWEEP)
-    fine = floor_sweep(runner, phases, FINE_K)
-    window = review_window(runner, args.phases)
-    wrap = review_wrap(runner, phases)
+    for pole in args.poles:
+        check_model(runner, pole)
+        sweep = bench_sweep(runner, phases, coarse, pole)
+        floors = floor_sweep(runner, phases, fine, pole)
+        window = review_window(runner, args.phases, pole)
+        wrap = review_wrap(runner, phases, pole)
+        summary(pole, sweep, floors, window, wrap, args.corner_k)
 
-    # Sum up against the limits and budgets
-    summary(sweep, recovery, wake, fine, window, wrap)
     finished = datetime.datetime.now(datetime.timezone.utc)
     print(f"vvp runs = {runner.count}, finished {finished:%Y-%m-%d %H:%M} UTC")
 

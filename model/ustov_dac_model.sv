@@ -20,8 +20,9 @@ module ustov_dac_model #(
     // Sink each selected cell from its side, counted from mid code
     // The late update stands for the switch drivers and control nodes, and it brings the
     // logic's 3 clk_m cycles from count sample to sel up to a quarter sample.
+    // An unknown selection, before the first reset, holds mid code.
     always @(sel) begin
-        cells_p = $countones(sel);
+        cells_p = $isunknown(sel) ? 4 : $countones(sel);
         dac_p <= #(DELAY) CELL * (cells_p - 4);
         dac_n <= #(DELAY) CELL * (4 - cells_p);
     end

@@ -9,27 +9,40 @@ module ustov_loop_sweep_tb;
     // Input step at the middle of the bench's 10 ns ramp
     localparam real RAMP_MIDDLE_NS = 5.0;
 
+    // Reset of each run, as the benches' rst_src: high for 20 ns, low to 1 us
+    localparam real RESET_FALL_NS = 20.5;
+    localparam real RESET_RISE_NS = 999.5;
+
     // Case settings, times in us
     real gain = 1.0;
     real start_p = 0.0;
     real start_n = 0.0;
     real run_us = 1000.0;
-    real reset_us = 1.0;
+    int  runs = 0;
     real stop_us = 80.0;
     real sleep_us = 0.0;
     real wake_us = -1.0;
+    real pole_mhz = 0.0;
+    real tap_lag = 4.0 / 14.0;
+    real ph_p_ns = 0.0;
+    real qd_p_ns = 0.0;
+    real ph_n_ns = 0.0;
+    real qd_n_ns = 0.0;
     real level [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
     real switch_us [5] = '{-1.0, -1.0, -1.0, -1.0, -1.0};
 
+    logic [7:0] in_vec = 8'h00;
     logic clk_m = 1'b1;
     logic clk_s = 1'b0;
-    logic rst_n;
-    logic sleep;
+    logic rst_n = 1'b0;
+    logic sleep = 1'b0;
     logic powered = 1'b0;
     logic enable;
     logic hold;
     logic ph_p;
+    logic qd_p;
     logic ph_n;
+    logic qd_n;
     logic [7:0] sel;
     logic [3:0] code;
     logic valid;
@@ -45,10 +58,7 @@ module ustov_loop_sweep_tb;
     real  running_ns = 0.0;
 
     // Loop logic under test
-    ustov_cosim cosim (
-        .in_vec({sleep, rst_n, clk_s, clk_m, ph_n, ph_p}),
-        .out_vec({valid, code, sel})
-    );
+    ustov_cosim cosim (.in_vec, .out_vec({valid, code, sel}));
 
     // Transconductor, DAC and VCO pair
     // A VCO asleep is stopped, and it restarts from its start phase when sleep is released.
@@ -60,10 +70,12 @@ module ustov_loop_sweep_tb;
     ustov_dac_model dac (.sel, .dac_p, .dac_n);
 
     ustov_vco_model vco_p (
-        .enable, .start_phase(start_p), .gain, .drive(drive_p), .dac(dac_p), .ph(ph_p), .edges(edges_p)
+        .enable, .start_phase(start_p), .gain, .drive(drive_p), .dac(dac_p), .pole_mhz, .tap_lag,
+        .ph_delay_ns(ph_p_ns), .qd_delay_ns(qd_p_ns), .ph(ph_p), .qd(qd_p), .edges(edges_p)
     );
     ustov_vco_model vco_n (
-        .enable, .start_phase(start_n), .gain, .drive(drive_n), .dac(dac_n), .ph(ph_n), .edges(edges_n)
+        .enable, .start_phase(start_n), .gain, .drive(drive_n), .dac(dac_n), .pole_mhz, .tap_lag,
+        .ph_delay_ns(ph_n_ns), .qd_delay_ns(qd_n_ns), .ph(ph_n), .qd(qd_n), .edges(edges_n)
     );
 
     // Clocks as in the channel fixture
@@ -80,61 +92,82 @@ module ustov_loop_sweep_tb;
         end
     end
 
+    // Drive the logic inputs from just after time 0, as the cosimulation shim does
+    initial begin
+        #0.1;
+        forever begin
+            in_vec = {sleep, rst_n, clk_s, clk_m, qd_n, ph_n, qd_p, ph_p};
+            @(sleep or rst_n or clk_s or clk_m or qd_n or ph_n or qd_p or ph_p);
+        end
+    end
+
     // Read the case from plusargs
     initial begin
         real value;
 
-        rst_n = 1'b0;
         void'($value$plusargs("gain=%f", gain));
         void'($value$plusargs("start_p=%f", start_p));
         void'($value$plusargs("start_n=%f", start_n));
         void'($value$plusargs("run_us=%f", run_us));
-        void'($value$plusargs("reset_us=%f", reset_us));
+        void'($value$plusargs("runs=%d", runs));
         void'($value$plusargs("stop_us=%f", stop_us));
         void'($value$plusargs("sleep_us=%f", sleep_us));
         void'($value$plusargs("wake_us=%f", wake_us));
+        void'($value$plusargs("pole_mhz=%f", pole_mhz));
+        void'($value$plusargs("tap_lag=%f", tap_lag));
+        void'($value$plusargs("ph_p_ns=%f", ph_p_ns));
+        void'($value$plusargs("qd_p_ns=%f", qd_p_ns));
+        void'($value$plusargs("ph_n_ns=%f", ph_n_ns));
+        void'($value$plusargs("qd_n_ns=%f", qd_n_ns));
         for (int i = 0; i < 5; i++) begin
             if ($value$plusargs($sformatf("level%0d=%%f", i), value))
                 level[i] = value;
             if (i > 0 && $value$plusargs($sformatf("switch%0d_us=%%f", i), value))
                 switch_us[i] = value;
         end
-        sleep = (wake_us > 0.0 && sleep_us <= 0.0);
+        if (runs <= 0)
+            runs = $rtoi($ceil(stop_us / run_us - 1.0e-9));
         input_u = level[0];
-        $display("case gain %.6f start_p %.6f start_n %.6f run %.3f reset %.3f stop %.3f sleep %.3f wake %.3f us",
-                 gain, start_p, start_n, run_us, reset_us, stop_us, sleep_us, wake_us);
+        $display("case gain %.6f start_p %.6f start_n %.6f run %.3f us x %0d stop %.3f sleep %.3f wake %.3f us",
+                 gain, start_p, start_n, run_us, runs, stop_us, sleep_us, wake_us);
+        $display("ring pole %.3f MHz tap lag %.4f delays ph_p %.3f qd_p %.3f ph_n %.3f qd_n %.3f ns",
+                 pole_mhz, tap_lag, ph_p_ns, qd_p_ns, ph_n_ns, qd_n_ns);
         $display("levels %.4f %.4f %.4f %.4f %.4f switched at %.3f %.3f %.3f %.3f us",
                  level[0], level[1], level[2], level[3], level[4],
                  switch_us[1], switch_us[2], switch_us[3], switch_us[4]);
-        if (run_us <= reset_us || stop_us <= 0.0)
-            $fatal(1, "run of %f us with a reset of %f us", run_us, reset_us);
+        if (run_us <= 1.0 || stop_us <= 0.0)
+            $fatal(1, "runs of %f us", run_us);
         if (wake_us > 0.0 && sleep_us >= wake_us)
             $fatal(1, "sleep at %f us after the wake at %f us", sleep_us, wake_us);
+        if (ph_p_ns < 0.0 || qd_p_ns < 0.0 || ph_n_ns < 0.0 || qd_n_ns < 0.0)
+            $fatal(1, "negative edge delay");
 
-        // Power the VCOs once the reset state has reached the DAC
+        // Power the VCOs, which run on through every reset
         #1;
         powered = 1'b1;
     end
 
-    // Reset every run, with the VCOs running on
-    // The fixture's rst_n crosses a few picoseconds ahead of clk_m, so reset is released
-    // just before the clk_m edge.
+    // Reset every run like the benches' rst_src
+    // rst_n crosses half a nanosecond ahead of the clk_m edge, as in the fixture.
     initial begin
-        #0.5;
-        for (int k = 0; ; k++) begin
-            #((k * run_us + reset_us) * 1000.0 - 0.5 - $realtime);
-            rst_n = 1'b1;
-            #((k + 1) * run_us * 1000.0 - 0.5 - $realtime);
+        #0.1;
+        rst_n = 1'b1;
+        for (int k = 0; k < runs; k++) begin
+            #(k * run_us * 1000.0 + RESET_FALL_NS - $realtime);
             rst_n = 1'b0;
+            #(k * run_us * 1000.0 + RESET_RISE_NS - $realtime);
+            rst_n = 1'b1;
         end
     end
 
-    // Enter and release sleep like reset, just before a clk_m edge
+    // Enter and release sleep just before a clk_m edge
     initial begin
         #0.5;
         if (wake_us > 0.0) begin
             if (sleep_us > 0.0) begin
                 #(sleep_us * 1000.0 - 0.5 - $realtime);
+                sleep = 1'b1;
+            end else begin
                 sleep = 1'b1;
             end
             #(wake_us * 1000.0 - 0.5 - $realtime);
@@ -209,8 +242,8 @@ module ustov_loop_sweep_tb;
 
     // Print a record row at every clk_s edge and every change of reset or sleep
     task automatic row();
-        $display("row %.4f %0d %0d %0d %0d %0d %.6f %.6f %.6f",
-                 $realtime, clk_s, code, valid, rst_n, sleep, input_u, fraction_p, fraction_n);
+        $display("row %.4f %0d %0d %0d %0d %0d %.6f %.6f %.6f %b",
+                 $realtime, clk_s, code, valid, rst_n, sleep, input_u, fraction_p, fraction_n, sel);
     endtask
 
     always @(clk_s or rst_n or sleep)

@@ -2,12 +2,14 @@
 `timescale 1ns/1ps
 
 module ustov_loop #(
-    parameter int ERROR_MIN     = -8,
-    parameter int ERROR_MAX     = 23,
+    parameter int ERROR_MIN     = -32,
+    parameter int ERROR_MAX     = 92,
     parameter int VALID_SAMPLES = 16
 ) (
     input  logic       ph_p,
+    input  logic       qd_p,
     input  logic       ph_n,
+    input  logic       qd_n,
     input  logic       clk_m,
     input  logic       clk_s,
     input  logic       rst_n,
@@ -18,35 +20,49 @@ module ustov_loop #(
     output logic       valid
 );
 
-    logic       loop_rst_n;
-    logic       clk_s_sync;
-    logic       clk_s_last;
-    logic       strobe;
-    logic       capture;
-    logic       update;
-    logic       load;
-    logic [5:0] gray_p;
-    logic [5:0] gray_n;
-    logic [5:0] gray_p_sync;
-    logic [5:0] gray_n_sync;
-    logic [3:0] din;
-    logic [3:0] s_b;
-    logic [3:0] y;
+    logic        loop_rst_n;
+    logic        clk_s_sync;
+    logic        clk_s_last;
+    logic        strobe;
+    logic        capture;
+    logic        update;
+    logic        load;
+    logic        stalled;
+    logic [5:0]  rise_p;
+    logic [5:0]  fall_p;
+    logic [5:0]  rise_n;
+    logic [5:0]  fall_n;
+    logic [12:0] sample_p;
+    logic [12:0] sample_n;
+    logic [7:0]  quarters_p;
+    logic [7:0]  quarters_n;
+    logic [5:0]  din;
+    logic [3:0]  s_b;
+    logic [3:0]  y;
 
     // Sequence reset and sleep
     ustov_sequencer #(.VALID_SAMPLES(VALID_SAMPLES)) sequencer (
-        .clk_m, .rst_n, .sleep, .strobe,
+        .clk_m, .rst_n, .sleep, .strobe, .stalled,
         .loop_rst_n, .capture, .update, .valid
     );
 
-    // Count VCO edges
-    ustov_gray_counter counter_p (.clk(ph_p), .rst_n(loop_rst_n), .gray(gray_p));
-    ustov_gray_counter counter_n (.clk(ph_n), .rst_n(loop_rst_n), .gray(gray_n));
+    // Count both edges of each ring output
+    ustov_phase_counter counter_p (.ph(ph_p), .rst_n(loop_rst_n), .rise_gray(rise_p), .fall_gray(fall_p));
+    ustov_phase_counter counter_n (.ph(ph_n), .rst_n(loop_rst_n), .rise_gray(rise_n), .fall_gray(fall_n));
 
-    // Bring counts and clk_s into clk_m
-    ustov_sync #(.WIDTH(6)) sync_p (.clk(clk_m), .rst_n(loop_rst_n), .d(gray_p), .q(gray_p_sync));
-    ustov_sync #(.WIDTH(6)) sync_n (.clk(clk_m), .rst_n(loop_rst_n), .d(gray_n), .q(gray_n_sync));
+    // Sample counts, taps and clk_s into clk_m
+    // The taps are sampled as levels beside the counts, so every edge of a ring moves one sampled bit.
+    ustov_sync #(.WIDTH(13)) sync_p (.clk(clk_m), .rst_n(loop_rst_n), .d({qd_p, fall_p, rise_p}), .q(sample_p));
+    ustov_sync #(.WIDTH(13)) sync_n (.clk(clk_m), .rst_n(loop_rst_n), .d({qd_n, fall_n, rise_n}), .q(sample_n));
     ustov_sync #(.WIDTH(1)) sync_s (.clk(clk_m), .rst_n(loop_rst_n), .d(clk_s), .q(clk_s_sync));
+
+    // Read each phase in quarter cycles
+    ustov_quadrant quadrant_p (
+        .rise_gray(sample_p[5:0]), .fall_gray(sample_p[11:6]), .qd(sample_p[12]), .quarters(quarters_p)
+    );
+    ustov_quadrant quadrant_n (
+        .rise_gray(sample_n[5:0]), .fall_gray(sample_n[11:6]), .qd(sample_n[12]), .quarters(quarters_n)
+    );
 
     // Mark sample edges
     always_ff @(posedge clk_m or negedge loop_rst_n) begin
@@ -64,11 +80,11 @@ module ustov_loop #(
     // Form the error and the DCO word
     ustov_subtractor #(.ERROR_MIN(ERROR_MIN), .ERROR_MAX(ERROR_MAX)) subtractor (
         .clk_m, .rst_n(loop_rst_n), .capture, .update,
-        .gray_p(gray_p_sync), .gray_n(gray_n_sync), .y, .din
+        .quarters_p, .quarters_n, .y, .din, .stalled
     );
 
     // Run the pseudo-DCO
-    ustov_pseudo_dco dco (.clk_m, .rst_n(loop_rst_n), .rate, .din, .s_b);
+    ustov_pseudo_dco dco (.clk_m, .rst_n(loop_rst_n), .load(capture), .rate, .din, .s_b);
 
     // Differentiate the DCO count
     ustov_differentiator differentiator (

@@ -8,6 +8,7 @@ module ustov_sequencer #(
     input  logic rst_n,
     input  logic sleep,
     input  logic strobe,
+    input  logic stalled,
     output logic loop_rst_n,
     output logic capture,
     output logic update,
@@ -15,22 +16,13 @@ module ustov_sequencer #(
 );
 
     logic hold_n;
-    logic release_meta;
     logic primed;
     logic [4:0] samples;
 
     // Assert reset at once, release it on clk_m
     assign hold_n = rst_n & ~sleep;
 
-    always_ff @(posedge clk_m or negedge hold_n) begin
-        if (!hold_n) begin
-            release_meta <= 1'b0;
-            loop_rst_n   <= 1'b0;
-        end else begin
-            release_meta <= 1'b1;
-            loop_rst_n   <= release_meta;
-        end
-    end
+    ustov_sync #(.WIDTH(1)) release_sync (.clk(clk_m), .rst_n(hold_n), .d(1'b1), .q(loop_rst_n));
 
     // Prime the differences on the first sample
     // That sample only records the counts, since the time from release to it is a partial sample.
@@ -44,14 +36,21 @@ module ustov_sequencer #(
             primed <= 1'b1;
     end
 
-    // Count samples up to valid
+    // Count moving samples up to valid
+    // A sample in which either ring's count stood still drops valid and starts the count again,
+    // so valid returns VALID_SAMPLES samples after both rings run again, as after a reset.
     always_ff @(posedge clk_m or negedge loop_rst_n) begin
         if (!loop_rst_n) begin
             samples <= '0;
             valid   <= 1'b0;
-        end else if (update && !valid) begin
-            samples <= samples + 1'b1;
-            valid   <= (samples == 5'(VALID_SAMPLES - 1));
+        end else if (update) begin
+            if (stalled) begin
+                samples <= '0;
+                valid   <= 1'b0;
+            end else if (!valid) begin
+                samples <= samples + 1'b1;
+                valid   <= (samples == 5'(VALID_SAMPLES - 1));
+            end
         end
     end
 

@@ -16,7 +16,7 @@ fi
 
 # Tools of this machine kind that no registry serves
 missing=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp magic klayout netgen signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "install-deps: $tool is not on PATH, and it comes with the machine, not from a registry" >&2
     missing=1

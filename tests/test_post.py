@@ -360,3 +360,60 @@ def test_linearity_needs_room_for_every_window(tmp_path):
     write_record(tmp_path / "levels.txt", [Run(steady(2, 51), -0.32), Run(steady(4, 51), 0.0), Run(steady(6, 51), 0.32)])
     status, figures, error = run_post("linearity", tmp_path)
     assert status != 0 and "inl_pct_fs" not in figures and "52 needed" in error
+
+
+# Static transfer
+
+TRANSFER_STEPS = range(-4, 5)
+TRANSFER_STEP_U = 0.225
+
+
+def sixteenths(code, count=52):
+    """Codes whose every triangular window averages to code, for code on a sixteenth."""
+    low = int(code)
+    share = round((code - low) * 16)
+    assert share == (code - low) * 16
+    return [low + 1 if index % 16 < share else low for index in range(count)]
+
+
+def write_transfer(path, codes):
+    runs = [Run(sixteenths(code), 0.4 * TRANSFER_STEP_U * k) for k, code in zip(TRANSFER_STEPS, codes)]
+    write_record(path, runs)
+
+
+def test_transfer_of_a_straight_code_has_no_deviation_or_distortion(tmp_path):
+    write_transfer(tmp_path / "levels.txt", [4 + 0.5 * k for k in TRANSFER_STEPS])
+    status, figures, error = run_post("transfer", tmp_path)
+    assert status == 0, error
+    # 4 codes over 1.8 FS gives 4.444 codes from -FS to +FS
+    assert figures["span_codes"] == pytest.approx(4 / 0.9, rel=1e-4)
+    assert figures["level_deviation_pct_fs"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["window_deviation_pct_fs"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["hd3_dbc"] < -150
+
+
+def test_transfer_of_a_cubic_code(tmp_path):
+    # code = 8 + k/2 + k^3/16: the end-point line is 8 + 1.5 k, 1.5 codes off at k = 2 of a
+    # 13.33-code span, and c3/c1 = (1/16 / 0.225^3) / (0.5 / 0.225) = 2.469
+    write_transfer(tmp_path / "levels.txt", [8 + 0.5 * k + k ** 3 / 16 for k in TRANSFER_STEPS])
+    status, figures, error = run_post("transfer", tmp_path)
+    assert status == 0, error
+    assert figures["level_deviation_pct_fs"] == pytest.approx(100 * 1.5 / (12 / 1.8 * 2), rel=1e-3)
+    assert figures["c3_over_c1"] == pytest.approx((1 / 16 / TRANSFER_STEP_U ** 3) / (0.5 / TRANSFER_STEP_U), rel=1e-3)
+    assert figures["hd3_dbc"] == pytest.approx(-19.5, abs=0.2)
+
+
+@pytest.mark.parametrize("bent", [-2, 2])
+def test_transfer_finds_the_worst_level_on_either_side(tmp_path, bent):
+    codes = [4 + 0.5 * k + (0.25 if k == bent else 0) for k in TRANSFER_STEPS]
+    write_transfer(tmp_path / "levels.txt", codes)
+    status, figures, error = run_post("transfer", tmp_path)
+    assert status == 0, error
+    assert figures["level_deviation_pct_fs"] == pytest.approx(100 * 0.25 / (4 / 0.9), rel=1e-3)
+
+
+def test_transfer_without_nine_levels_fails(tmp_path):
+    runs = [Run(sixteenths(4 + 0.5 * k), 0.4 * TRANSFER_STEP_U * k) for k in range(-4, 4)]
+    write_record(tmp_path / "levels.txt", runs)
+    status, figures, error = run_post("transfer", tmp_path)
+    assert status != 0 and "hd3_dbc" not in figures and "runs from reset" in error

@@ -10,4 +10,4 @@ The pfet_01v8_lvt input device (w=12 l=8) runs in moderate to strong inversion, 
 
 ## Fix
 
-None yet. A wider input device closes the slow corner but opens the fast one (w=24 gives 18 mV at ss_1v62_0c and −9 mV at ff_1v98_85c). Closing both needs the control node lower at the fast corner as well, for example by doubling the VCO control diode and starving widths with an input device of w=32 (45 mV and 17 mV), which also raised the VCO frequency by about 45% at ss_1v62_0c and is not adopted. The figures are in Transconductor operating point, section Margin against the input device width.
+The input pair is now w=256 l=8 with its wells on vdda. The wider pair lowers Vsg at ss_1v62_0c, and the body effect gives the fast corner back the Vsg it loses there (Input pair leaves saturation at the fast corner). With its pin at 0.7 V the slow corner's tail keeps 0.221 V across it against a Vdsat of 0.082 V, a margin of 0.138 V, and `headroom_min_v` reads 0.0638 V at ss_1v62_0c (`signoff sim signoff/ustov.toml gm_op --corner ss_1v62_0c`), where the DAC unit sink now sets it. The figures at every corner are in Transconductor operating point.
