@@ -11,3 +11,7 @@ At 85 °C the pair was strongly inverted (gm/I about 7 per volt), and the curvat
 ## Fix
 
 The pair wells are on vdda, the pair is w=256 l=8, and each tail carries 5.5 tail units instead of 4. The extra 1.5 units are taken off each control node again by a resistor-degenerated NMOS sink (w=72 l=20 over 76 kΩ), so the VCOs see the same mid-scale current as before. The bench now reads −86.53 dBc at tt, −90.46 dBc at ss_1v62_0c and −80.91 dBc at ff_1v98_85c. Each attempt is listed in Front end, section Attempts.
+
+## At the fast, hot and low-supply crossing
+
+`make crossings` on 2026-12-25 (gm_transfer at ff_1v62_85c, 05:54 UTC) read gm_hd3_dbc = −77.67 against −80, while ff_1v98_0c read −83.67 and ss_1v62_85c −89.46. The fast devices at 85 °C and 1.62 V leave the pair and the fixed sinks the least Vds of any crossing, so the compressive cubic of the fast corner grows again. Nothing is mended yet: the case is a row of signoff/ustov_crossings.toml, which runs gm_transfer and gm_op at the crossings in CI, and it stands in signoff/pending with this figure.
