@@ -11,9 +11,9 @@ CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build
 crossings: $(CROSSING_LOGS)
 	@for log in $(CROSSING_LOGS); do grep -H -E "^row |^[a-z_]+ [a-z0-9_]+: " $$log | cut -c1-400; done
 
-build/crossings/%.log: layout
+# A bench that misses a row exits non-zero; its log is kept, so that the summary shows the miss.
+build/crossings/%.log: | layout
 	@mkdir -p $(dir $@)
 	@echo "crossings: $(notdir $*) at $(patsubst %/,%,$(dir $*))"
-	signoff sim mk/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
-		--out build/crossings/$* -j 1 > $@.part 2>&1 || { cat $@.part; exit 1; }
-	@mv $@.part $@
+	@signoff sim mk/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+		--out build/crossings/$* -j 1 > $@ 2>&1 || { cat $@; echo "crossings: $(notdir $*) failed at $(patsubst %/,%,$(dir $*))"; exit 1; }

@@ -10,7 +10,7 @@ TRANSFER_LOGS := $(TRANSFER_CORNERS:%=build/transfer/%.log)
 transfer: $(TRANSFER_LOGS)
 	@for log in $(TRANSFER_LOGS); do echo "== $$log"; grep -E "deviation|hd3|span_codes|c3_over" $$log; done
 
-$(TRANSFER_LOGS): build/transfer/%.log: rtl layout
+$(TRANSFER_LOGS): build/transfer/%.log: | rtl layout
 	@mkdir -p build/transfer
 	@echo "transfer: running $* into $@"
 	signoff sim mk/transfer.toml transfer --corner $* --out build/transfer/$* -j 1 > $@.part

@@ -1,0 +1,34 @@
+# Crossings
+
+The three corners of the sign-off (tt, ss_1v62_0c and ff_1v98_85c) pair slow process with low supply and cold, and fast process with high supply and hot. The crossings below take the other ends of the specification's ranges: slow and hot, fast and hot at low supply, fast and cold, and the passives against the transistors. Each block's shortest bench ran once at each of them.
+
+```
+make -k -j 3 crossings
+```
+
+runs them through mk/crossings.toml, which adds the five corners to the channel's own, and writes build/crossings/CORNER/BENCH.log. The drawn core is extracted in the span bench, as in CI. A bench that misses a row exits non-zero, so the target reports the misses and `-k` lets the rest run.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_1v62_85c | ss | 1.62 V | 85 °C | high |
+| ff_1v62_85c | ff | 1.62 V | 85 °C | low |
+| ff_1v98_0c | ff | 1.98 V | 0 °C | low |
+| ss_1v62_0c_rclow | ss | 1.62 V | 0 °C | low |
+| ff_1v98_85c_rchigh | ff | 1.98 V | 85 °C | high |
+
+## Results
+
+Every figure comes from the run of `make -k -j 3 crossings` on 2026-12-25 between 06:08 and 06:32 UTC, on the blocks of this landing.
+
+| Figure | Limit | ss_1v62_85c | ff_1v62_85c | ff_1v98_0c | ss_1v62_0c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|---|
+| gm_op headroom_min_v (V) | ≥ 0 | 0.0573 | **−0.0105** | 0.0463 | 0.0453 | 0.0573 |
+| gm_transfer gm_hd3_dbc (dBc) | ≤ −80 | −89.46 | **−77.67** | −83.67 | −91.93 | −84.51 |
+| noise input_noise_uvrms (µVrms) | ≤ 30 | 27.95 | 21.60 | 21.76 | 21.67 | 28.16 |
+| bias_start bias_start_us (µs) | ≤ 20 | 9.51 | 9.49 | 9.72 | 9.72 | 9.44 |
+| span vco_span_mhz (MHz), drawn core | ≥ 2 | 5.826 | 7.377 | 5.634 | 5.332 | 5.205 |
+| vco_noise vco_noise_uvrms (µVrms) | ≤ 35 | 25.10 | 18.74 | 20.54 | 20.77 | 24.19 |
+
+Two rows miss at the fast, hot and low-supply crossing, both in the transconductor. The input device on the 0.1 V pin leaves saturation by 10.5 mV, and the fast corner's compressive cubic grows to −77.67 dBc (failure notes "Input pair leaves saturation at the fast corner" and "Transconductor cubic too large at the fast corner"). Neither is mended in this landing. Both cases are rows of signoff/ustov_crossings.toml, a configuration of its own with only gm_op and gm_transfer at tt and three of the crossings, which CI runs whole, and both stand in signoff/pending with these figures.
+
+The span at ff_1v62_85c is 7.377 MHz, K +47.5% of the design point, near the +50% to which the loop model shows the loop converting and recovering. Every other block held at every crossing. The whole-channel benches were not run at the crossings.
