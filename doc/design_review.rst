@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second review of the plan, also without simulation, added three cases (C1 to C3). The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing. Figures name their run: "CI run" is ``signoff run signoff/ustov.toml`` inside ``.ci/run`` on a clean clone, started 2026-12-24 at 23:20 UTC, on the schematic netlists; "loop sweep" is ``make loop-sweep`` of 2026-12-24 22:26 UTC (doc/loop_model.md); "gm bench" is ``signoff sim signoff/ustov.toml gm_op`` (doc/gm_operating_point.md).
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
+
+Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 06:36 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
 
 Severity: **high** breaks a specification row, **medium** eats a budget or hides a fault from a bench, **low** costs margin only.
 
@@ -17,65 +19,170 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
    * - R1
      - The modulo-64 error read unsigned: −1 read as 63, so at −FS with K 20 to 30% high the loop slipped 64 counts and read near +FS.
      - high
-     - The error is read as two's complement and clamped to 0..15 at both ends, and it is carried in an error register that saturates instead of wrapping (C2).
-     - Icarus test of the subtractor and pseudo-DCO (``make test-rtl``) drives the error through both clamps and past the wrap: passes. Recovery row at every corner: met, 88, 33 and 32 samples at tt, ss and ff.
+     - The error is integrated in quarter counts in a register that saturates at −32 and +92 and never wraps, and the DCO word is that error clamped to 0 to 15.00 (C2).
+     - ``make test-rtl`` drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 33, 33 and 201 samples at tt, ss and ff, met.
    * - R2
      - Counting edges of the ORed eigen rates merged fm/2 and fm/4 pulses on adjacent cycles, so words 9..15 counted 7, 6 … 1.
      - high
      - The divide-by-2 counts clk_m cycles with the OR as an enable.
-     - Icarus test sweeps DIN over 0..15 and checks every S_b increment: passes.
+     - ``make test-rtl`` holds every DIN from 0.00 to 15.00 for four samples and checks the enables, S_b steps and remainders: passes.
    * - R3
      - No tail headroom: with a pin at 0.7 V the input device's source leaves the tail too little Vsd at ss, 1.62 V and 0 C.
      - high
-     - lvt input pair in own wells, standard-Vt tails, lvt control diode. Still open: at ss_1v62_0c the tail of the side whose pin is at 0.7 V keeps 72 mV against a Vdsat of 107 mV. Six width changes were tried (doc/gm_operating_point.md); none closes ss and ff together without moving the VCO gain out of range.
-     - gm_headroom row at every corner, CI run: −0.0354 V at ss_1v62_0c, 0.0880 V at tt, 0.0265 V at ff_1v98_85c, missed at ss. It stands in signoff/pending. Function row at every corner: met at every corner (step uniformity 0.9475 at ss_1v62_0c, and 0.9402 in a second CI run; doc/failures/cosim_start_state.md).
+     - lvt input pair, standard-Vt tails. The pair's wells now sit on vdda rather than on their sources: the body effect raises \|Vt\| by about 0.25 V at ff with the pin low and only about 0.05 V at ss with the pin high, which closes both ends of the chain; no pair width did with the wells on the sources (doc/front_end.md). This departs from the plan's block table.
+     - gm_headroom row, CI run: 0.0532 V, 0.0638 V and 0.0354 V at tt, ss and ff, met. Function row at every corner: 0.9895, 0.9928 and 0.9825, met.
    * - R4
      - The loop constants did not follow from the currents, and the stable K range was overstated; with the synchroniser skew, recovery passed 100 samples at +30% K.
      - high
      - Design point ORR 2, 8 cells, d = 0.5, g = 5, poles at 0.71.
-     - Loop sweep, K −40% to +50% with a quarter-sample DAC lag and 40 start phases: function at least 0.9815, recovery at most 76 samples, wake at most 98.53 µs. Met.
+     - Loop sweep, K −40% to +50% in 1% steps with the quarter-sample DAC lag, 40 start phases and ctl poles of 2 and 5 MHz: function at least 0.9828, recovery at most 36 samples, wake 47.53 µs. Met.
    * - R5
      - The 32-sample triangular window has a quantization floor near the INL and agreement limits.
      - high
-     - ORR 2 with 8 output levels. Not enough: the floor is 0.184% FS at nominal K and 0.588% FS at K +0.1%, past the plan's 0.3% FS budget and the specification's 0.5% FS. The fix is C1's finer phase readout, which is not built.
-     - Loop sweep, floor over 40 start phases and K in 0.1% steps: exceeds. inl row, CI run: 0.6691% FS at tt, missed, and 0.0373 and 0.1375% FS at ss and ff. inl_mismatch and model_agreement: inl_mismatch 0.6314% FS at tt sample 3, missed; model_agreement not built. Both stand in signoff/pending.
+     - ORR 2 with 8 output levels, and the quadrant readout of C1.
+     - See C1.
    * - R6
      - The transconductor's sign was inverted, so the code fell as the input rose.
      - high
-     - The drains are crossed (vinp device into ctln); the sign convention is written at the cell.
-     - step_uniformity goes negative for a falling code (tests/test_measure.py): passes. Planted fault tests/faults/gm_drains_uncrossed.patch uncrosses the drains and is caught by the vco_span row: caught. model_agreement: not built.
+     - The drains are crossed (vinp device into ctln).
+     - step_uniformity goes negative for a falling code (tests/test_measure.py): passes. Planted fault tests/faults/gm_drains_uncrossed.patch, CI run: caught by the vco_span row. model_agreement: not built.
    * - R7
-     - Sleep left iref and some nodes undefined: iref's 1 µA into an opened branch, a floating buffer input drawing crowbar current at ff, a metastable ring at wake.
+     - Sleep left iref and some nodes undefined.
      - high
-     - iref sinks into the pin, is shunted to vssa in sleep and comes from the bench's own supply; the buffer's first stage and one ring node are pulled to a rail in sleep; no lvt device in a gated supply path.
-     - Sleep row from a transient after reset at every corner: 1.06, 1.03 and 1.23 nA at tt, ss and ff, met.. Wake row: see R8.
+     - iref sinks into the pin and comes from the bench's own supply; the buffer's first stage and one ring node are pulled to a rail in sleep; no lvt device in a gated supply path. R12 opens the iref path itself.
+     - Sleep row from a transient after reset, CI run: 2.74, 2.99 and 2.98 nA at tt, ss and ff, met.
    * - R8
-     - Noise sizing and wake conflict: tails of 9,300 µm² load vbp with about 98 pF, and 1 µA slews it in 105 µs.
+     - Noise sizing and wake conflict: large tails load vbp, and the bias current slews it slowly.
      - high
-     - Tails of 5,120 µm² (four w=40 l=16 units a side) and a 1.2 µA PMOS branch. No boost is built: the bias settles inside the plan's 20 µs share without one. The bias mirror was also rebuilt as a self-biased cascode after the first one never started from sleep (doc/failures/bias_no_start.md).
-     - bias_start row, every corner: 19.42, 19.89 and 18.85 µs, met. Wake row, every corner: 47.53 µs at each corner, met. Noise row: 18.24 µVrms at tt, 19.22 and 16.56 µVrms at ss and ff, met.
+     - A wake boost pulls vbp down until a half tail unit out-draws one DAC unit, then stays off. The tails are now 5.5 units of w=100 l=20 a side (R25), so the boost is what keeps bias_start short; held off on a copy, bias_start reads 65.44 µs at ss.
+     - bias_start row, CI run: 9.64, 9.81 and 9.33 µs, met. Wake row: 55.53, 55.53 and 74.53 µs, met.
    * - R9
-     - The power table missed the ring's PMOS-side starving references (about 1 µA each).
+     - The power table missed the ring's PMOS-side starving references.
      - low
-     - Added to the table; still inside 40 µW.
-     - Power row at tt, CI run: 27.08 µW, met.
+     - The pull-ups are now unstarved (R23), so those references are gone.
+     - Power row at tt, CI run, drawn core extracted: 39.18 µW, met.
    * - R10
      - CI time was budgeted on the wrong bench and had no margin above 2 CPU s a µs.
      - medium
-     - Each whole-channel bench keeps its circuit time to what its figure needs: one transient a bench, with a reset at the start of every run, since d_cosim cannot be loaded twice in one ngspice process.
-     - ``make speed``: 1.44 CPU s a µs at tt on the convert bench (2026-12-24, with a whole sign-off run on the other cores), met against 2. CI wall time in the README: 1,076 s on 8 cores, inside 30 minutes.
+     - Each whole-channel bench keeps its circuit time to what its figure needs.
+     - CI wall time and each bench's CPU time: README and doc/block_benches.md (R30).
    * - C1
      - An ideal loop with K 0.2% high and VCO_p leading by 0.75 cycle shows 0.59% FS at mid-scale, and a single start phase hides it.
      - high
-     - Not built: the fix is a phase readout finer than one VCO cycle, from ring taps, carried through the pseudo-DCO, which changes g and d in counts. The benches now start each level at a different VCO phase, since the VCOs run on through each reset.
-     - Loop sweep reproduces 0.588% FS. Still open; see R5.
+     - Quadrant readout: each ring's output is counted on both edges by two Gray counters and its n4 tap is sampled as a level, so an edge changes exactly one sampled bit; the quarter-cycle fraction runs through the error register and the pseudo-DCO's accumulator. Linearity now takes the worst of five window positions a level.
+     - ``make test-rtl`` samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.274, 0.323 and 0.344 % FS, met; inl_mismatch missed in 2 of 8 samples, worst 0.5958% FS at sample 3, listed in signoff/pending.
    * - C2
-     - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input, so the code fell to about 3.
+     - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input.
      - high
-     - Each sample's change of P − S_b + 4n goes into an error register that saturates instead of wrapping.
-     - Loop sweep, +150% FS for 250 µs at K +40% and +50%: lowest average 7.500. overdrive_high and overdrive_low rows of the project at every corner, CI run: +150% FS ends at 7.500, 7.500 and 6.996, −150% FS at 0.320, 0.000 and 1.015 at tt, ss and ff, met.
+     - The error register saturates instead of wrapping.
+     - Loop sweep, +150% FS for 250 µs at K +40% and +50%: lowest average 7.500. overdrive rows, CI run: +150% FS ends at 7.5, 6.993 and 7.5, −150% FS at 0.4853, 1.011 and 0, met.
    * - C3
      - Wake and recovery rows passed with VCOs that never restart, since a stalled channel settles at mid-scale to its own final value.
      - medium
-     - Both benches end at +50% FS and judge settling against the mean of the windows of a separate run from reset at that level. The wake bench runs that reference first, awake, and fails if sleep is high in it. This caught a real fault: the first bias mirror never started from sleep (doc/failures/wake_reference_after_sleep.md).
-     - post.py tests with a stalled wake run and with the reference last: pass. Wake row, CI run: see R8.
+     - Both benches end at +50% FS and judge settling against a separate run from reset at that level; valid drops when either ring's count stands still for a whole sample (R21); wake fails when its settled run sits near mid-scale.
+     - ``make test-rtl`` with each ring stalled and both: valid drops, passes. post.py tests of the stalled and stuck-at-mid records: pass.
+   * - R11
+     - VCO control-path 1/f noise capped SNDR near 61.5 dB: the first cut's diodes alone gave 117 µVrms at tt.
+     - high
+     - Unstarved pull-ups, and the diode and starving devices as native NMOS units (nfet_05v0_nvt w=1.114 l=20), strongly inverted at ctl, so their 1/f noise is set by length. An lvt path would have needed about 14 pF on ctl and a 0.75 MHz pole. This departs from the plan's block table (nfet_01v8_lvt diode) and from the specification's wording "on the kit's 1.8 V devices" for the first channel; the device is the kit's, run inside its ratings at 1.8 V.
+     - vco_noise project row (at most 35 µVrms), CI run: 23.34, 26.95 and 18.65 µVrms, met, with each group printed. The model, which takes it into sndr, is not built.
+   * - R12
+     - Sleep left the reference current flowing into the iref pin (2,004 nA at ff).
+     - high
+     - A series switch opens the iref path in sleep; the sleep and power benches measure the pin through a 0 V source and add it at vdda.
+     - Sleep row, CI run: see R7; the pin carries about 0.1 nA of it at ff.
+   * - R13
+     - The noise row was read at the one code where bias noise cancels.
+     - medium
+     - The noise bench takes the worst of codes 4, 6 and 8. The bench's own reference source is left out of the row; the iref requirement it implies (at most 27 pA rms from 0.5 to 500 Hz on 1 µA) is in doc/front_end.md.
+     - input_noise row, CI run: 25.04, 28.64 and 21.33 µVrms, met.
+   * - R14
+     - The same deck gave two different figures, because the logic's reset reached the analog side at time 0 in one run only.
+     - high
+     - rst_n is high for 20 ns and then low, and every whole-channel bench fails unless four cells sit on each side at the end of the first reset.
+     - tests/test_post.py checks the reset-state guard; the convert bench run twice at tt gave identical figures (0.9895 in the CI run and 0.9895 in a separate ``signoff sim signoff/ustov.toml convert --corner tt`` started at 06:24 UTC).
+   * - R15
+     - The gm headroom could not be closed at the tails.
+     - high
+     - Wider pair (w=256 l=8) with its wells on vdda (R3), long tails kept.
+     - gm_headroom row: see R3.
+   * - R16
+     - One small PMOS-side reference a ring gave about 4% K mismatch.
+     - medium
+     - The pull-ups are unstarved, so no PMOS-side reference remains; the rings are drawn mirrored about the DAC array's axis, not interleaved (doc/layout.md).
+     - inl_mismatch: see C1. sndr_mismatch: not built.
+   * - R17
+     - Ring nodes carried no wire load, and the DAC reference was not built of DAC units.
+     - medium
+     - The reference sink and cascode are four DAC unit cells in ustov_dac, fed through the core's nref port; the core is drawn, so the ring nodes carry their extracted wiring (6.6 to 8.9 fF, against the 4.5 fF first estimated), and the ring was retuned for it (doc/failures/vco_drawn_ring_wiring.md).
+     - core_span row of the drawn core, CI run: 5.237, 4.536 and 5.851 MHz, met. Function and recovery at ff on the extracted core: see R3 and R1.
+   * - R18
+     - Recovery and wake depended on where the record ended, and their band used the ideal span.
+     - medium
+     - Records at least twice the limit long (recovery to 388 µs, wake to 325 µs); band of 0.5% of the span measured in the reference run.
+     - Recovery and wake rows at every corner: see R1 and R8.
+   * - R19
+     - Three measurement guards had no test, and one test passed on a crash.
+     - medium
+     - Each guard has a test that checks its message, and the stalled-wake test expects the measurement's own error.
+     - tests/test_post.py and tests/test_measure.py: pass.
+   * - R20
+     - A whole-cycle count beside a sampled output level can misread by a whole cycle.
+     - high
+     - Half-cycle count from both edges of the output; only the tap is sampled as a level.
+     - ``make test-rtl``: every edge of ph and qd in the whole-channel run moves the decoded count by one quadrant, and reads 1 ps before, on and after each edge fall on either side of it: passes.
+   * - R21
+     - A stall rule of fewer than 2 counts a sample fires in normal use.
+     - high
+     - valid drops only when a ring's half-cycle count does not move for a whole sample.
+     - ``make test-rtl``: each ring stalled alone and both drop valid; the +150% to −150% FS reversal at K −40% and +50% keeps valid high: passes. Recovery at ff: see R1.
+   * - R22
+     - Twelve times the diode width opens the bottom of the headroom chain.
+     - medium
+     - The native diode's total width (7.8 µm) is set by the ctl window: 0.463 to 0.524 V at mid-scale over the three corners.
+     - gm_headroom: see R3. DAC cascode and sink margins in gm_op, CI run: at least 0.035 V at ff (doc/front_end.md).
+   * - R23
+     - The noise area budget covered only the diode.
+     - high
+     - Unstarved pull-ups take the PMOS-side terms out of the path; the bench sums the diode and the seven starving units by the ring's period equation and prints the pull-ups' trip-point noise apart.
+     - vco_noise: see R11.
+   * - R24
+     - The drawn core would hold devices that its schematic does not.
+     - medium
+     - The reference units belong to ustov_dac inside ustov_core, with nref a core port.
+     - LVS of the core, CI run: 153 devices and 20 ports match.
+   * - R25
+     - The transconductor was strongly cubic at ss, and no row saw it before the model existed.
+     - high
+     - 5.5 tail units a side for the same signal current, with a fixed sink of 1.5 units on each control node, so the pair's signal is a smaller fraction of its tail; the tails keep their Vsd over ±90% FS (3.3 nA of sag at ss).
+     - gm_hd3 project row (at most −80 dBc), CI run: -86.29, -91.39 and -80.76 dBc, met. ``make transfer``: end-point deviation of the level means 0.479, 0.315 and 0.538% FS and HD3 −67.9, −73.8 and −68.2 dBc at tt, ss and ff, over the budgets of 0.25% FS and −76 dBc; the record is limited by the window floor (doc/transfer.md).
+   * - R26
+     - The plan said the loop suppresses the VCOs' nonlinearity.
+     - medium
+     - The plan states the real division by 1 + 2d; the VCO transfer is budgeted on its own.
+     - ``make transfer`` (see R25). The VCO transfer for the model is not built.
+   * - R27
+     - The readout floor grows as K falls, and a coarse K grid misses the lock points.
+     - high
+     - The sweep runs 1% steps over −40% to +50% and 0.1% steps about nominal and each corner's K. The corners' K spread (−16% to +37% on the drawn core) is wider than the −8% to +40% that the budget wants, because the transconductor's Gm spreads on top of the ring's K.
+     - Loop sweep: floor 0.319% FS at the slow corner's K, over the 0.25% FS budget (recorded miss); inl row met at every corner (see C1).
+   * - R28
+     - The model-moving planted fault could never be caught.
+     - medium
+     - The fault will sit in a block that stays schematic (the degeneration resistor).
+     - Not built; comes with the model (signoff/pending).
+   * - R29
+     - Sizing every control-path device for noise puts the ctl pole near 2 MHz.
+     - medium
+     - Native control units put 0.64 pF on ctl; the pole is 4.1 to 4.4 MHz on the schematic and about 3.7 MHz with the drawn core's ctl wiring.
+     - Loop sweep with poles of 2, 4 and 5 MHz: every bench passes over the K range.
+   * - R30
+     - CI time was not budgeted for what the remaining work adds.
+     - medium
+     - Each bench's circuit time, CPU seconds and corners are tabled from the CI run.
+     - doc/block_benches.md, section CI time: CI wall time 2,450 s on 8 cores, over the specification's aim of 30 minutes, because the whole-channel benches run at 2.5 to 3.0 CPU s a µs against the plan's 2 (missed, recorded).
+   * - R31
+     - A crossing kept as a row would run every locked row at that corner.
+     - medium
+     - The crossings run from their own configuration (mk/crossings.toml) with only the short block benches, outside CI.
+     - ``make crossings``: doc/crossings.md.

@@ -1,80 +1,99 @@
 # Ustov
 
-Ustov is one channel of a second-order true-VCO delta-sigma ADC for wearable ECG and biopotential front ends, on SKY130 at 1.8 V. A resistor-degenerated PMOS transconductor drives two seven-stage current-starved ring VCOs, whose phases are the first integrator. Loop logic on sky130_fd_sc_hd counts the difference of the two phases against a digital pseudo-DCO, the second integrator, and an eight-cell NMOS current DAC feeds the DCO's output back into the VCO control nodes. The target is 68 dB SNDR in a 500 Hz band on 40 µW of analog power, with a 1 MHz sample clock, a 16 MHz master clock and a 1 µA reference from outside.
+Ustov is one channel of a second-order true-VCO delta-sigma ADC for wearable ECG and biopotential front ends, on SKY130 at 1.8 V. A resistor-degenerated PMOS transconductor drives two seven-stage current-starved ring VCOs, whose phases are the first integrator. Loop logic on sky130_fd_sc_hd reads each ring's phase to a quarter cycle, integrates the difference against a digital pseudo-DCO, the second integrator, and an eight-cell NMOS current DAC feeds the DCO's output back into the VCO control nodes. The target is 68 dB SNDR in a 500 Hz band on 40 µW of analog power, with a 1 MHz sample clock, a 16 MHz master clock and a 1 µA reference from outside.
 
 ```
-vinp ─┐   ┌────────┐ ctlp ┌───────┐ vco_p ┌─────┐
-      ├──►│ gm     ├──┬──►│ vco   ├──────►│ buf ├──► ph_p ┐   ┌──────────────────────────────────┐
-vinn ─┘   │ (R_deg)├─┐│   └───────┘       └─────┘         ├──►│ loop logic (d_cosim, sc_hd)      │
-          └────────┘ ││ctln┌───────┐ vco_n ┌─────┐         │   │ phase counters ─► modulo sub     │
-                     └┼──►│ vco   ├──────►│ buf ├──► ph_n ┘   │ ─► pseudo-DCO (ORR 2) ─► diff    ├──► code[3:0]
-                      │   └───────┘       └─────┘             │ sequence generator (clk_m)       │
-          ┌────────┐  │ sinks on ctlp/ctln                    │ DWA pointer ─► sel[7:0]          │
-iref ────►│ bias   ├─►│◄──────── dac (8 cells) ◄── sel[7:0] ──┤                                  │
-sleep ───►│ mirror │  │                                       └──────────────────────────────────┘
-          └────────┘                                            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
+vinp ─┐   ┌────────┐ ctlp ┌───────┐ out, q ┌───────┐ ph_p, qd_p
+      ├──►│ gm     ├──┬──►│ vco   ├───────►│ 2 buf ├──────────┐   ┌───────────────────────────────────┐
+vinn ─┘   │ (R_deg)├─┐│   └───────┘        └───────┘          ├──►│ loop logic (d_cosim, sc_hd)       │
+          └────────┘ ││ctln┌───────┐ out, q ┌───────┐ ph_n,qd_n│   │ Gray counts + quadrant ─► phase P │
+                     └┼──►│ vco   ├───────►│ 2 buf ├──────────┘   │ ─► saturating error ─► pseudo-DCO │
+                      │   └───────┘        └───────┘              │    (fraction kept, ORR 2) ─► diff ├──► code[3:0]
+          ┌────────┐  │ sinks on ctlp/ctln                        │ sequence generator (clk_m)        │
+iref ────►│ bias   ├─►│◄──────── dac (8 cells) ◄── sel[7:0] ──────┤ DWA pointer ─► sel[7:0]           │
+sleep ───►│ mirror │  │                                           └───────────────────────────────────┘
+          └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-This is the first cut: every analog block as hand-written transistors on the kit, the loop logic in SystemVerilog running through ngspice's d_cosim, and the whole channel converting at every corner. Nothing is drawn yet, so every figure below is on the schematic netlists.
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The real-number model, the logic's own verification and its OpenROAD flow are not built yet.
 
 ## Results
 
-Figures from the CI run of this landing: `.ci/run` on a clean clone with an empty HOME, started 2026-12-24 at 23:20 UTC, which runs `signoff run signoff/ustov.toml` whole, on the schematic netlists of the blocks (nothing is drawn yet). Each figure is at the corner named; "met" and "missed" are against the specification's limit or the project's own row. tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C) and ff is ff_1v98_85c (1.98 V, 85 °C).
+Figures from the CI run of this landing: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 06:36 UTC, which runs `signoff run` whole on signoff/ustov.toml and signoff/ustov_core.toml. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
 
-| Row | Figure | tt | ss | ff | Limit | State |
-|---|---|---|---|---|---|---|
-| function_tt, function | step uniformity of the averaged code | 0.9750 | 0.9475 (0.9402 in a second CI run) | 0.9766 | ≥ 0.5 | met |
-| analog_power | analog power (µW) | 27.08 | — | — | ≤ 40, tt only | met |
-| sleep_current | current in sleep (nA) | 1.06 | 1.03 | 1.23 | ≤ 200 | met |
-| inl | end-point deviation at 10, 50, 90% FS (%FS) | 0.6691 | 0.0373 | 0.1375 | ≤ 0.5 | missed at tt, pending |
-| inl_mismatch | same, worst of 8 samples at tt (%FS) | 0.6314 | — | — | ≤ 0.5 | missed, pending |
-| gain_error | gain error before trim (%) | −1.103 | −1.562 | −19.761 | stretch, no limit | recorded |
-| vco_span | VCO span over the input range (MHz) | 4.629 | 5.069 | 3.322 | ≥ 2 | met |
-| input_noise | input noise of gm and DAC, 0.5 to 500 Hz (µVrms) | 18.24 | 19.22 | 16.56 | ≤ 30 | met |
-| overload_recovery | samples to the last exit from 0.5% FS of the settled code, after ±150% FS | 88 | 33 | 32 | ≤ 100 | met |
-| overdrive_high | averaged code at the end of +150% FS | 7.500 | 7.500 | 6.996 | ≥ 6 | met |
-| overdrive_low | averaged code at the end of −150% FS | 0.320 | 0.000 | 1.015 | ≤ 2 | met |
-| wake | sleep release to settled code at +50% FS (µs) | 47.53 | 47.53 | 47.53 | ≤ 100 | met |
-| bias_start | bias lines inside 5 mV after sleep release (µs) | 19.42 | 19.89 | 18.85 | ≤ 20 | met |
-| gm_headroom | smallest Vds beyond Vdsat in the gm and DAC stack (V) | 0.0880 | −0.0354 | 0.0265 | ≥ 0 | missed at ss, pending |
-| sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | not built, pending |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | not built, pending |
+| Row | Figure | tt | ss | ff | Limit | Netlist | State |
+|---|---|---|---|---|---|---|---|
+| function_tt, function | step uniformity of the averaged code | 0.9895 | 0.9928 | 0.9825 | ≥ 0.5 | extracted | met |
+| analog_power | analog power, vdda and the iref pin (µW) | 39.18 | — | — | ≤ 40, tt only | extracted | met |
+| sleep_current | current in sleep, vdda and the iref pin (nA) | 2.74 | 2.99 | 2.98 | ≤ 200 | extracted | met |
+| inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.274 | 0.323 | 0.344 | ≤ 0.5 | extracted | met |
+| inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.5958 (sample 3) | — | — | ≤ 0.5 | extracted | missed in 2 of 8 samples, pending |
+| gain_error | gain error before trim (%) | -6.287 | -20.62 | 7.151 | not bound | extracted | recorded |
+| vco_span | open-loop VCO span over the input range (MHz) | 5.489 | 4.158 | 7.026 | ≥ 2 | extracted | met |
+| input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.04 | 28.64 | 21.33 | ≤ 30 | schematic | met |
+| overload_recovery | samples to settle at +50% FS after ±150% FS | 33 | 33 | 201 | ≤ 100 | extracted | missed at ff, pending |
+| wake | sleep release to settled code at +50% FS (µs) | 55.53 | 55.53 | 74.53 | ≤ 100 | extracted | met |
+| overdrive_high (project) | averaged code at the end of +150% FS | 7.5 | 6.993 | 7.5 | ≥ 6 | extracted | met |
+| overdrive_low (project) | averaged code at the end of −150% FS | 0.4853 | 1.011 | 0 | ≤ 2 | extracted | met |
+| bias_start (project) | bias lines inside 5 mV after sleep release (µs) | 9.64 | 9.81 | 9.33 | ≤ 20 | schematic | met |
+| gm_headroom (project) | smallest Vds beyond Vdsat in the gm and DAC stack, pins 0.1 to 0.7 V (V) | 0.0532 | 0.0638 | 0.0354 | ≥ 0 | schematic | met |
+| gm_hd3 (project) | transconductor HD3 at −6 dBFS from a cubic fit (dBc) | -86.29 | -91.39 | -80.76 | ≤ −80 | schematic | met |
+| vco_noise (project) | VCO control-path noise, input-referred (µVrms) | 23.34 | 26.95 | 18.65 | ≤ 35 | schematic | met |
+| core_span | span of the drawn core alone (MHz) | 5.237 | 4.536 | 5.851 | ≥ 2 | extracted | met |
+| core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
+| gm_hd3, gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | the same two rows at tt and three crossings | −86.29 dBc, 0.0532 V | — | worst −77.67 dBc and −0.0105 V at ff_1v62_85c | ≤ −80, ≥ 0 | schematic | missed at ff_1v62_85c, pending |
+| sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
 
-In the same run the planted fault (the transconductor's drains uncrossed, tests/faults/gm_drains_uncrossed.patch) was caught by the vco_span row. The verdict is SIGNOFF OPEN: everything that failed stands in signoff/pending. What holds the channel back:
+The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
-- inl at tt: the 32-sample triangular window has a quantization floor that depends on the two VCOs' phases at the start of each level, near 0.6% FS for a loop gain a tenth of a percent off nominal (doc/loop_model.md). The cure is a phase readout finer than one VCO cycle, which is not built.
-- gm_headroom at ss: the tail of the side whose pin is at 0.7 V leaves saturation, so the transconductor compresses beyond full scale at that corner (doc/gm_operating_point.md). The loop still converts there and recovers from overdrive.
-- A second CI run of the same landing (started 2026-12-24 at 23:43 UTC, 1,188 s) gave every figure above again to the last digit except the convert bench at ss, 0.9402 against 0.9475. The logic's reset state reached the analog side at time 0 in one run and not in the other, so the VCOs left reset at other phases; the cause inside the cosimulation start-up is not found (doc/failures/cosim_start_state.md).
-- The wake figure is the same at every corner because the logic fixes it: valid rises 16 samples after the release, and the first whole 32-sample window after that already lies inside 0.5% FS of the settled code. The bias lines settle in under 20 µs, early in that window, where the triangular weights are small.
-- Recovery at tt reads 88 samples although the averaged code is inside the 0.5% FS band from the first window after the overdrive on: 56 samples later the sliding average wanders out once, to 0.52% FS, with the same quantization floor as inl, and the bench counts to the last exit. At ss and ff the wander stays inside the band.
+What the figures say, and where the channel departs from the plan:
+
+- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, so inl keeps less margin at ss and ff than the plan intended (doc/loop_model.md).
+- The corners' K on the drawn core runs from −17% (ss) to +41% (ff) of the design point, wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K (doc/vco.md).
+- The VCO's control diode and starving devices are the kit's native NMOS (nfet_05v0_nvt), not the 1.8 V lvt device of the plan, because no lvt control path met the control-path noise budget with a usable ctl pole (doc/failures/vco_lvt_control_noise.md). The specification asks for the first channel on the kit's 1.8 V devices, so this choice is stated here plainly: the native device is a 5 V device of the same kit, run at 1.8 V inside its ratings.
+- The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff (doc/front_end.md).
+- overload_recovery misses at ff: after the switch to +50% FS the averaged code wanders up to 0.8% of the span about its reference, past the 0.5% band, so the bench counts to the end of its record (doc/failures/recovery_wander_fast.md). inl_mismatch misses in two of its eight samples (doc/failures/inl_mismatch_floor.md). At the crossings, the transconductor's headroom and HD3 miss at ff, 1.62 V and 85 °C (doc/crossings.md). All four stand in signoff/pending with their figures.
+- Analog power keeps 0.82 µW of margin at tt. The transconductor runs 5.5 tail units a side for its cubic term, and the bias mirror's PMOS branch was cut to two DAC units to make room (doc/failures/power_extracted_core.md).
 
 ## Set-up and the two commands
 
-The project needs the `signoff` command, the project's sign-off, which comes with the machine (ngspice 45 with its ivlng d_cosim library, Icarus Verilog and sky130A under `$PDK_ROOT` come the same way). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, signoff/pending, which holds each unmet row with its best figure and what is not built yet.
+The project needs the `signoff` command, the project's sign-off, which comes with the machine (ngspice 45 with its ivlng d_cosim library, Icarus Verilog, Magic and KLayout, and sky130A under `$PDK_ROOT` come the same way). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, signoff/pending, which holds each unmet row and what is not built yet.
 
 On a fresh machine these two commands do all the set-up and the work:
 
 ```
-make demo     # installs what is missing, builds the logic, runs the whole channel at typical
-make test     # the tests, then signoff run signoff/ustov.toml, whole
+make demo     # installs what is missing, builds the logic and the core, runs the whole channel at typical
+make test     # the tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make demo` runs the linearity bench at tt without its mismatch samples and prints the averaged code at 10, 50 and 90% FS (`code_10pct`, `code_50pct`, `code_90pct`) with the end-point deviation. `make test` installs what is missing (`scripts/install-deps.sh`, which installs Debian packages), runs the Python tests of the measurement code (tests/), the Icarus test of the subtractor and pseudo-DCO (tests/rtl), the tests of the loop model (model/), and then the sign-off. .ci/run calls `make test`.
+`make demo` runs the linearity bench at tt without its mismatch samples and prints the averaged code at 10, 50 and 90% FS (`code_10pct`, `code_50pct`, `code_90pct`) with the end-point deviation. `make test` installs what is missing (`scripts/install-deps.sh`, which installs Debian packages), runs the Python tests of the measurement code (tests/), the Icarus test of the loop logic (tests/rtl), the tests of the loop model (model/), draws the core, and then runs the sign-off of every configuration (the channel, the drawn core and the crossings). .ci/run calls `make test`.
 
-Other targets: `make speed` times the convert bench at tt, and `make loop-sweep` runs the loop model over K and start phases (doc/loop_model.md).
+Other targets, each recorded rather than run in CI:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make layout` | draws build/layout/ustov_core.mag and .gds | doc/layout.md |
+| `make loop-sweep` | the loop model over K, start phases and ctl poles | doc/loop_model.md |
+| `make transfer` | the whole channel at nine DC levels over ±90% FS at three corners | doc/transfer.md |
+| `make crossings` | the shortest block benches at the crossings of the specification's ranges | doc/crossings.md |
+| `make synth-rtl` | maps the logic onto sky130_fd_sc_hd with Yosys | doc/loop_model.md |
+| `make speed` | times the convert bench at tt | below |
 
 ## Layout of the project
 
 | Folder | What is in it |
 |---|---|
-| blocks/ | ustov_gm, ustov_dac, ustov_vco, ustov_buf and ustov_bias, one SPICE subcircuit a file, and ustov_channel |
+| blocks/ | ustov_gm, ustov_dac, ustov_vco, ustov_buf and ustov_bias, one SPICE subcircuit a file, ustov_core and ustov_channel |
+| layout/ | the Magic Tcl script that draws ustov_core, and the script that renders its picture |
 | rtl/ | the loop logic, one module a file, and its cosimulation top |
-| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py) and measurement code (measure.py); corners/ holds corner files for hand runs |
+| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py) and measurement code (measure.py, transfer.py); corners/ holds corner files for hand runs |
 | model/ | the loop model: the RTL around a real-number VCO pair and DAC, and its sweep |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| mk/ | make fragments and the configurations of the record runs |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the logic test, test cases and the planted faults |
 | doc/ | design notes, the design review table and a note for each design failure (doc/failures/) |
 
-## Speed
+## Speed and CI time
 
-`make speed` times the convert bench (270 µs of the whole channel at tt) and prints CPU seconds a microsecond of circuit time. On 2026-12-24 it read 388.9 CPU s, 1.44 CPU s a µs, against the plan's budget of 2; a whole sign-off run held the other cores at the time, and the figure was not taken again on an idle machine. The CI run above took 1,076 s of wall time on 8 cores, tests and the whole sign-off together, against the specification's aim of 30 minutes.
+The CI run above took 2,450 s of wall time on 8 cores, tests and the three sign-offs together, which misses the specification's aim of 30 minutes (1,800 s). Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The convert bench ran 2.94 CPU s a microsecond of circuit time at tt in that run, which misses the plan's budget of 2: the extracted core, the four buffers and rings near 10 MHz at mid-scale all add events. Cutting the records further would cut what the figures need, so the time is recorded and not traded against them.

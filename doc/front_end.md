@@ -114,6 +114,6 @@ The gm_hd3 row at ff_1v98_85c and the noise row at ss_1v62_0c were the hard ones
 
 Each failure has its own note: Transconductor cubic too large at the fast corner, Input pair leaves saturation at the fast corner, Fixed sinks took more than their tail units, Input noise over its limit at the slow corner after the tail current rose, and Bias start-up too slow with the longer tail units.
 
-## What was not run
+## What else was run
 
-The crossings outside the three corners (slow and hot, fast and hot at low supply, fast and cold) were not run on these blocks, and no mismatch sample was run on the front end. Of the whole-channel benches only power at tt and sleep at ff_1v98_85c were run on this front end. Convert, linearity, recovery, wake and `make transfer` were not. The span bench (`signoff sim signoff/ustov.toml span --corner CORNER`) read 5.755 MHz at tt, 4.771 MHz at ss_1v62_0c and 6.670 MHz at ff_1v98_85c. The planted fault (tests/faults/gm_drains_uncrossed.patch) was applied to a copy of the tree and the span bench was run there once at tt, where vco_span read −5.657 MHz.
+The crossings of the specification's ranges were run on these blocks once (doc/crossings.md). At ff, 1.62 V and 85 °C the input device on the 0.1 V pin leaves saturation by 10.5 mV and gm_hd3 reads −77.67 dBc, and neither is mended yet; both are rows of signoff/ustov_crossings.toml and stand in signoff/pending. The whole-channel benches ran in the CI run of this landing (README, Results) and the static transfer in `make transfer` (doc/transfer.md). No mismatch sample was run on the front end's own benches. The planted fault (tests/faults/gm_drains_uncrossed.patch) was applied to a copy of the tree and the span bench run there once at tt, where vco_span read −5.657 MHz, and the CI run applies it again.

@@ -59,27 +59,26 @@ Each port is labelled on metal4 at the top end of its spine, in the order of the
 make -f Makefile -f mk/layout.mk layout
 ```
 
-The estimated wire loads (cw_*) of ustov_vco are ideal capacitors, which LVS refuses, so they must leave the schematic once the core's layout key is set. The script leaves them out of the drawing and says so for each one.
+The schematic of ustov_vco carries no estimated wire load, because LVS refuses ideal capacitors and every bench that runs the rings in the loop simulates the extracted core. The script would leave such loads out of the drawing and say so for each one.
 
 ## Results
 
-These figures come from one run on 2026-12-25 at 04:10 UTC of `signoff run` on a trial copy of signoff/ustov_core.toml with `layout = "build/layout/{cell}.mag"` in [library] and `parasitics = "c"` in the cell, against copies of the three schematic files without the cw_* loads, after `make layout`. The blocks were those of the working tree at that time (ring inverters w=0.88 l=0.5, control units nfet_05v0_nvt w=1.3 l=20).
+signoff/ustov_core.toml gives the core its layout and parasitics "c", and signoff/ustov.toml does the same, so every bench that holds ustov_core simulates this extraction. These figures come from the CI run of this landing (`.ci/run` on a clean clone, started 2026-12-25 at 06:36 UTC), which runs `make layout` and then `signoff run signoff/ustov_core.toml` whole.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic | 0 errors |
-| LVS against ustov_core, ustov_vco and ustov_dac | match |
+| LVS against ustov_core, ustov_vco and ustov_dac | match, 153 devices and 20 ports |
 | area (ustov_core.area_um2) | 11,784 µm², 65.90 µm by 178.96 µm |
-| extracted wiring capacitance (ustov_core.wiring_fF) | 999.0 fF |
-| verdict of the trial configuration | SIGNOFF PASS |
+| extracted wiring capacitance (ustov_core.wiring_fF) | 1,010 fF |
+| planted fault tests/faults/core_layout_slip.patch | caught by LVS |
+| verdict | SIGNOFF PASS |
 
 | Figure on the extracted core | tt | ss_1v62_0c | ff_1v98_85c | Limit |
 |---|---|---|---|---|
-| core_span (MHz) | 4.544 | 4.032 | 4.959 | at least 2, and 3 to 7.5 for core_span_loop_range |
-| f_pos_fs_mhz | 8.882 | 8.151 | 9.367 | |
-| f_neg_fs_mhz | 4.337 | 4.119 | 4.408 | |
+| core_span (MHz) | 5.237 | 4.536 | 5.851 | at least 2, and 3 to 7.5 for core_span_loop_range |
 
-The extracted netlist of the same run holds these capacitances at tt, each summed over every capacitor on the net. Ring n's figures equal ring p's within 0.1 fF.
+The extracted netlist of a trial run on 2026-12-25 at 04:10 UTC, with the ring's control units then of w=1.3 (the nets' routes have not changed since), holds these capacitances, each summed over every capacitor on the net. Ring n's figures equal ring p's within 0.1 fF.
 
 | Net | Wiring (fF) | Schematic estimate (fF) |
 |---|---|---|
@@ -93,12 +92,8 @@ The extracted netlist of the same run holds these capacitances at tt, each summe
 
 ## Limits of this cut
 
-The ring nodes carry about 1.7 times the wire that the schematic estimated, so the extracted core's span is a fifth to a quarter below that of the schematic with its estimates (5.62, 5.34 and 5.74 MHz in Ring VCO, Results, against 4.54, 4.03 and 4.96 MHz here). Once the buffers' 3 fF runs are added to out and q in the channel, every ring node carries 7 to 9 fF of wire, so the stage loads stay close to equal.
+The ring nodes carry about 1.7 times the wire that the schematic first estimated, so the drawn ring ran a fifth to a quarter slower than its schematic. The ring was retuned for it with seven control units instead of eight (failure note "The drawn ring carries more wiring than its schematic estimate"). Once the buffers' 3 fF runs are added to out and q in the channel, every ring node carries 7 to 9 fF of wire, so the stage loads stay close to equal.
 
 The two rings are mirrored about the array's axis, not interleaved, so a gradient along the core's height is not cancelled between them. Interleaving the two rings' control units in one row would move each starving unit away from its inverter again.
 
-vbn carries 227 fF of wire on top of the sinks' gates, which the bias start-up has to charge. Nothing here was run on the whole channel with the extracted core, and mismatch, antenna and density rules were not run.
-
-## Planted fault
-
-tests/faults/core_layout_slip.patch ties every guard ring to its device's source instead of its bulk net, a slip a designer can make in one line of the script. It was applied to a copy of the tree under build/work/layout, redrawn with `make layout` and run through the same trial configuration at 04:09 UTC. DRC stayed clean and LVS failed (62 nfet_01v8 in the layout against 83 in the schematic after merging, 48 nets against 82), and core_span gave no value at any corner.
+vbn carries 227 fF of wire on top of the sinks' gates, which the bias start-up has to charge; bias_start stays under 10 µs at every corner. Mismatch is simulated only in the linearity bench's eight samples, and antenna and density rules were not run.

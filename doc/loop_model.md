@@ -130,6 +130,6 @@ The drawn core's span through the transconductor puts K at +10.5% (tt), −15.7%
 | ss_1v62_0c, −15.7% | 0.3194 | −14.7% | 0.2418 |
 | ff_1v98_85c, +36.8% | 0.2552 | +35.8% | 0.2293 |
 
-At the three whole-bench points (K −16%, +10% and +37%) the function figure was at least 0.9914, recovery at most 36 samples, and the overdrive codes at least 7.4485 and at most 0.5809.
+The CI run of this landing, after a later change to the bias mirror, read the span at +9.8%, −16.8% and +40.5% of the design point. The tenth steps were not run again about those points: tt's lies inside its window, ss_1v62_0c's 0.1% beyond it, and ff_1v98_85c's 2.7% above its window, where the 1% steps of the main sweep give at most 0.25% FS (5 MHz pole, +21% to +50%). At the three whole-bench points (K −16%, +10% and +37%) the function figure was at least 0.9914, recovery at most 36 samples, and the overdrive codes at least 7.4485 and at most 0.5809.
 
 The quantization floor misses its budget of 0.25% FS in the plan's end-point linearity table. It is 0.26% FS about nominal, 0.32% FS about the lowest corner's K, and 0.32% (2 MHz pole) to 0.36% FS (5 MHz pole) at its worst over the whole range, at K −13% and −31%. The quadrant readout took the floor from 0.63% FS to well under half of that, close to the per-sample model's 0.23%; what remains is set by the integer output code. With 0.32% FS at the slow corner the specification's 0.5% FS leaves 0.18% FS for nonlinearity and mismatch, against the 0.25% that their budgets take together, so the linearity row has less margin at ss_1v62_0c than the plan intended. Narrowing the corners' K spread (design note of the VCO, Open points) is the way to recover it.

@@ -42,20 +42,21 @@ Every control device is one w=1.114 l=20 unit, so nothing needs splitting.
 
 ## Results
 
-The ring in this file was drawn (layout note) and every whole-channel bench simulates it extracted. Its figures below come from runs on 2026-12-25 between 05:13 and 05:28 UTC, from the project's root with `--out` into a scratch folder, with the transconductor and bias as they are in this landing. vco_noise runs the schematic ring, and span the extracted core through the schematic transconductor.
+The ring in this file was drawn (layout note) and every whole-channel bench simulates it extracted. Its figures below come from the CI run of this landing (README, Results), started 2026-12-25 at 06:36 UTC. vco_noise runs the schematic ring, and span the extracted core through the schematic transconductor.
 
-| Figure | tt | ss_1v62_0c | ff_1v98_85c | Command |
+| Figure | tt | ss_1v62_0c | ff_1v98_85c | Bench |
 |---|---|---|---|---|
-| vco_noise_uvrms, control path (µVrms, row vco_noise, at most 35) | 23.54 | 27.18 | 18.80 | `signoff sim signoff/ustov.toml vco_noise --corner CORNER` |
-| vco_noise_diode_uvrms and vco_noise_nstarve_uvrms, each | 16.65 | 19.22 | 13.30 | same |
-| vco_noise_pullup_uvrms, ring, not in the row | 15.98 | 19.54 | 17.29 | same |
-| vco_noise_with_pullups_uvrms | 28.45 | 33.48 | 25.55 | same |
-| ctl_pole_mhz | 4.41 | 4.44 | 4.08 | same |
-| capacitance on ctl (pF) | 0.641 | 0.649 | 0.640 | same |
-| ctl at mid-scale (V) | 0.496 | 0.524 | 0.463 | same |
-| control current at mid-scale (µA) | 3.91 | 3.81 | 4.03 | same |
-| vco_span_mhz, extracted core through the transconductor | 5.524 | 4.217 | 6.841 | `signoff sim signoff/ustov.toml span --corner CORNER` |
-| K against the design point of 5 MHz | +10.5% | −15.7% | +36.8% | same |
+| vco_noise_uvrms, control path (µVrms, row vco_noise, at most 35) | 23.34 | 26.95 | 18.65 | vco_noise |
+| vco_noise_diode_uvrms and vco_noise_nstarve_uvrms, each | 16.50 | 19.06 | 13.19 | vco_noise |
+| vco_noise_pullup_uvrms, ring, not in the row | 15.76 | 19.26 | 17.08 | vco_noise |
+| vco_noise_with_pullups_uvrms | 28.16 | 33.13 | 25.29 | vco_noise |
+| ctl_pole_mhz | 4.39 | 4.43 | 4.07 | vco_noise |
+| capacitance on ctl (pF) | 0.639 | 0.647 | 0.638 | vco_noise |
+| ctl at mid-scale (V) | 0.492 | 0.521 | 0.459 | vco_noise |
+| control current at mid-scale (µA) | 3.85 | 3.75 | 3.97 | vco_noise |
+| vco_span_mhz, extracted core through the transconductor | 5.489 | 4.158 | 7.026 | span |
+| K against the design point of 5 MHz | +9.8% | −16.8% | +40.5% | span |
+| core_span, the drawn core alone (MHz) | 5.237 | 4.536 | 5.851 | core_span |
 
 The bench adds 20 fF of wire on ctl, while the drawn core's extraction puts about 147 fF on each control net, so the pole of the drawn core is about 3.7 MHz at tt rather than 4.4 MHz. The loop model was run with poles of 2 and 5 MHz and of 4 MHz about each corner's K (loop model note), which brackets both.
 
@@ -67,9 +68,9 @@ The drawn ring nodes carry 6.6 to 8.9 fF of wiring against the 4.5 fF that the s
 |---|---|---|---|---|---|
 | 8 | 0.975 | 4.487 | 3.520 | 5.631 | ss at −30% of the design point, where the loop's floor is highest |
 | 6 | 1.3 | 6.759 | 4.999 | 8.305 | ff at +66%, past the +50% that the loop is shown for |
-| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept, every corner inside −16% to +37% |
+| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept, every corner inside −16% to +37% (with the bias mirror's PMOS branch as it then was; 5.489, 4.158 and 7.026 in the CI run) |
 
-The spread between ss and ff (a ratio of 0.62) is wider than the −8% to +40% window of the plan's floor budget (0.66), because the transconductor's Gm spreads −10% and +17% over the corners on top of the ring's own −7% and +2%. So no choice of units fits the window, and the seven-unit ring places both ends inside the range where the loop model's floor stays near 0.25% FS.
+The spread between ss and ff (a ratio of 0.62) is wider than the −8% to +40% window of the plan's floor budget (0.66), because the transconductor's Gm spreads −10% and +17% over the corners on top of the ring's own −7% and +2%. So no choice of units fits the window, and the seven-unit ring places both ends inside the range where the loop model's floor stays near 0.25 to 0.32% FS.
 
 The two hand benches run from a scratch folder with a corner file, for example:
 
@@ -110,5 +111,5 @@ PMOS-side starving is gone, so no second pole and no PMOS-side reference remain 
 - The corners' K spread is wider than the plan's floor window (On the drawn core, above). Narrowing it needs a transconductor whose Gm tracks the ring's K over the corners, or a ring whose K moves against the degeneration resistor.
 - The native diode's gm/I is about five times lower than the lvt diode's, so ctl moves five times further for the same current (0.49 to 0.62 V over ±FS at tt in the span bench). The transconductor's headroom and distortion benches see that swing, and both held.
 - For the same reason a threshold mismatch between units moves the current about five times less than in an lvt unit of the same area. Mismatch is simulated only through the linearity bench's samples.
-- The pull-up group is real ring noise. It is carried for the model and kept out of the control-path row. With it the VCO reads 33.48 µVrms at ss_1v62_0c, just inside 35.
+- The pull-up group is real ring noise. It is carried for the model and kept out of the control-path row. With it the VCO reads 33.13 µVrms at ss_1v62_0c, just inside 35.
 - The hand benches vco_tune and vco_start were last run on the eight-unit ring (K 2.10 to 2.31 MHz/µA, start 113 to 132 ns); they were not run again on the seven-unit ring, whose start from sleep the wake bench covers in the whole channel.
