@@ -23,8 +23,8 @@ deps:
 demo: deps rtl layout
 	signoff sim $(CONFIG) linearity --corner tt --samples 0 --out build/demo
 
-# Time the convert bench, 270 us of the whole channel at typical, in CPU seconds a microsecond
-SPEED_US := 270
+# Time the convert bench, 265 us of the whole channel at typical, in CPU seconds a microsecond
+SPEED_US := 265
 speed: deps rtl layout
 	/usr/bin/time -f "%U %S" -o build/speed.time signoff sim $(CONFIG) convert --corner tt --out build/speed
 	awk '{ printf "speed: %.1f CPU s for $(SPEED_US) us, %.2f CPU s a microsecond\n", $$1 + $$2, ($$1 + $$2) / $(SPEED_US) }' build/speed.time

@@ -58,7 +58,7 @@ set num_threads=1
 save v(vbp) v(vbn) v(vbnc) v(nref) v(sleep) v(xbias.boost) i(vsup) i(vpin)
 
 * from sleep through release and on until the bias has long settled
-tran 20n 80u
+tran 20n 60u
 
 * currents in sleep, after the power-up edge has died away
 meas tran sleep_supply avg i(vsup) from=8u to=10u
@@ -69,15 +69,15 @@ echo "sleep_vdda_na = $&sleep_vdda_na"
 echo "sleep_iref_na = $&sleep_iref_na"
 
 * end values, and a check that they no longer move
-meas tran vbp_end avg v(vbp) from=75u to=80u
-meas tran vbn_end avg v(vbn) from=75u to=80u
-meas tran vbnc_end avg v(vbnc) from=75u to=80u
-meas tran nref_end avg v(nref) from=75u to=80u
-meas tran vbp_late avg v(vbp) from=65u to=70u
-meas tran vbp_lowest min v(vbp) from=10u to=80u
-meas tran awake_supply avg i(vsup) from=75u to=80u
-meas tran awake_pin avg i(vpin) from=75u to=80u
-meas tran boost_end avg v(xbias.boost) from=75u to=80u
+meas tran vbp_end avg v(vbp) from=55u to=60u
+meas tran vbn_end avg v(vbn) from=55u to=60u
+meas tran vbnc_end avg v(vbnc) from=55u to=60u
+meas tran nref_end avg v(nref) from=55u to=60u
+meas tran vbp_late avg v(vbp) from=45u to=50u
+meas tran vbp_lowest min v(vbp) from=10u to=60u
+meas tran awake_supply avg i(vsup) from=55u to=60u
+meas tran awake_pin avg i(vpin) from=55u to=60u
+meas tran boost_end avg v(xbias.boost) from=55u to=60u
 let drift_mv = 1000*abs(vbp_late - vbp_end)
 let undershoot_mv = 1000*(vbp_end - vbp_lowest)
 let awake_vdda_ua = -awake_supply*1e6

@@ -9,7 +9,7 @@ Ustov convert bench
 .include benches/channel_fixture.spice
 
 * five levels from -90% to +90% FS, one run each from its own reset
-.param vcm=0.4 tlevel=54u
+.param vcm=0.4 tlevel=53u
 .param l1=-0.36 l2=-0.18 l3=0 l4=0.18 l5=0.36
 vinp inp_src 0 pwl(0 {vcm + l1/2} {tlevel} {vcm + l1/2} {tlevel + 10n} {vcm + l2/2}
 + {2*tlevel} {vcm + l2/2} {2*tlevel + 10n} {vcm + l3/2} {3*tlevel} {vcm + l3/2} {3*tlevel + 10n} {vcm + l4/2}
@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run the five levels and write the record
-tran 10n 270u
+tran 10n 265u
 linearize v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)
 + v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
 wrdata levels.txt v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)

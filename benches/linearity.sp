@@ -9,7 +9,7 @@ Ustov linearity bench
 .include benches/channel_fixture.spice
 
 * 10, 50 and 90% of FS, one run each from its own reset, long enough for five window positions
-.param vcm=0.4 tlevel=72u
+.param vcm=0.4 tlevel=69u
 .param l1=-0.32 l2=0 l3=0.32
 vinp inp_src 0 pwl(0 {vcm + l1/2} {tlevel} {vcm + l1/2} {tlevel + 10n} {vcm + l2/2}
 + {2*tlevel} {vcm + l2/2} {2*tlevel + 10n} {vcm + l3/2})
@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run the three levels and write the record
-tran 10n 216u
+tran 10n 207u
 linearize v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)
 + v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
 wrdata levels.txt v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)

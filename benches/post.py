@@ -27,6 +27,11 @@ MID_CODE = 4.0
 REFERENCE_U = 0.5
 SMALLEST_SPAN = 2.0
 
+# A record that ends outside the band reads as one sample past its end, which lies beyond the
+# specification's limit only when the record after the switch or wake is twice that long.
+UNSETTLED_RECORD_SAMPLES = 200
+UNSETTLED_RECORD_US = 200.0
+
 # The static transfer runs nine levels from -90% to +90% FS
 TRANSFER_LEVELS = 9
 
@@ -208,6 +213,13 @@ def overdrive_codes(codes, high, low):
     return ends
 
 
+def ends_in_band(averages, reference, band):
+    """Whether the last window of a record lies inside the band."""
+    if not averages:
+        raise MeasureError("no averaged code after the switch")
+    return abs(averages[-1] - reference) <= band
+
+
 def recovery():
     _, (overdrive, settled) = segments("recovery.txt", 2)
     reference = settled.reference()
@@ -219,7 +231,16 @@ def recovery():
     for name, value in overdrive_codes(codes, high, low).items():
         print(f"{name} = {value:.4f}")
     averages = measure.sliding_triangular_average(codes[end_first:])
+    if not ends_in_band(averages, reference, band):
+        recorded = len(codes) - end_first
+        if recorded < UNSETTLED_RECORD_SAMPLES:
+            raise MeasureError(f"recovery: record ends outside the band after {recorded} samples, "
+                               f"{UNSETTLED_RECORD_SAMPLES} needed to read it as unsettled")
+        print("recovery_settled = 0")
+        print(f"recovery_samples = {recorded + 1}")
+        return
     settled_at = measure.settle_index(averages, reference, band)
+    print("recovery_settled = 1")
     print(f"recovery_samples = {settled_at + WINDOW}")
 
 
@@ -258,7 +279,16 @@ def wake():
     band = settling_band(reference)
     release, times, codes = wake_release(table, waking)
     averages = measure.sliding_triangular_average(codes)
+    if not ends_in_band(averages, reference, band):
+        recorded = (times[-1] - release) * 1e6
+        if recorded < UNSETTLED_RECORD_US:
+            raise MeasureError(f"wake: record ends outside the band {recorded:.1f} us after the release, "
+                               f"{UNSETTLED_RECORD_US:.0f} us needed to read it as unsettled")
+        print("wake_settled = 0")
+        print(f"wake_us = {(2 * times[-1] - times[-2] - release) * 1e6:.2f}")
+        return
     settled_at = measure.settle_index(averages, reference, band)
+    print("wake_settled = 1")
     print(f"wake_us = {(times[settled_at + WINDOW - 1] - release) * 1e6:.2f}")
 
 

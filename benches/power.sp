@@ -8,11 +8,11 @@ Ustov power bench
 .include blocks/ustov_channel.spice
 .include benches/channel_fixture.spice
 
-* mid-scale input, reset released at 2 us
+* mid-scale input, reset released at 1 us
 .param vcm=0.4 vdiff=0
 vinp inp_src 0 {vcm + vdiff/2}
 vinn inn_src 0 {vcm - vdiff/2}
-vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 21n 0 1.999u 0 2u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 21n 0 999n 0 1u {vdd})
 vsleep sleep_src 0 0
 
 .save i(vdda) i(viref) v(vdda) v(rst_n)
@@ -20,14 +20,16 @@ vsleep sleep_src 0 0
 
 .control
 set num_threads=1
+* Leave the analog truncation tolerance at the 1 that ngspice sets with digital devices present,
+* because at 7 the averaged supply current reads 1% higher.
 set wr_singlescale
 set wr_vecnames
 
-* average vdda and the iref pin over ten samples after valid, which rises near 19 us
+* average vdda and the iref pin over ten samples after valid, which rises near 18 us
 * The reference enters the pin from the bench's own supply, and on a chip it comes from vdda.
-tran 10n 31u
-meas tran supply_current avg i(vdda) from=21u to=31u
-meas tran pin_current avg i(viref) from=21u to=31u
+tran 10n 30u
+meas tran supply_current avg i(vdda) from=20u to=30u
+meas tran pin_current avg i(viref) from=20u to=30u
 let vdda_ua = -supply_current * 1e6
 let iref_pin_ua = pin_current * 1e6
 let analog_power_uw = (vdda_ua + iref_pin_ua) * v(vdda)[1]

@@ -10,10 +10,10 @@ Ustov sleep bench
 
 * Run the loop for ten samples after reset before sleep, so that sleep starts
 * from the state the channel works in and not from an operating point.
-.param vcm=0.4 vdiff=0 tsleep=12u
+.param vcm=0.4 vdiff=0 tsleep=11u
 vinp inp_src 0 {vcm + vdiff/2}
 vinn inn_src 0 {vcm - vdiff/2}
-vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 21n 0 1.999u 0 2u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 21n 0 999n 0 1u {vdd})
 vsleep sleep_src 0 pwl(0 0 {tsleep} 0 {tsleep + 1n} {vdd})
 
 .save i(vdda) i(viref) v(rst_n)
@@ -21,13 +21,16 @@ vsleep sleep_src 0 pwl(0 0 {tsleep} 0 {tsleep + 1n} {vdd})
 
 .control
 set num_threads=1
+* Keep the analog truncation tolerance at its default of 7, because ngspice drops it to 1
+* when digital devices are present and the run then takes twice as long.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
 * average vdda and the iref pin from 8 us after sleep
-tran 10n 30u
-meas tran supply_current avg i(vdda) from=20u to=30u
-meas tran pin_current avg i(viref) from=20u to=30u
+tran 10n 29u
+meas tran supply_current avg i(vdda) from=19u to=29u
+meas tran pin_current avg i(viref) from=19u to=29u
 let vdda_na = -supply_current * 1e9
 let iref_pin_na = pin_current * 1e9
 let sleep_current_na = vdda_na + iref_pin_na

@@ -18,11 +18,11 @@ xtn5 sn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 p
 xtn6 sn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ half unit
 
 * input pair, drains crossed, wells on vdda
-xpp ctln vinp sp vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=8 ad=74.24 as=74.24 pd=512.58 ps=512.58  $ W/L 32 near weak inversion, well on vdda lifts |Vt| most at ff where the low pin needs it
-xpn ctlp vinn sn vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=8 ad=74.24 as=74.24 pd=512.58 ps=512.58  $ as xpp
+xpp ctln vinp sp vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58  $ W/L 16 keeps the low-pin device saturated at ff and 1.62 V and the slow tail 0.10 V, area for 1/f noise
+xpn ctlp vinn sn vdda sky130_fd_pr__pfet_01v8_lvt w=256 l=16 ad=74.24 as=74.24 pd=512.58 ps=512.58  $ as xpp
 
 * degeneration, six segments
-xr1 sp r1 vssa sky130_fd_pr__res_high_po w=0.69 l=98  $ 47 kOhm, a sixth of 280 kOhm, so that 0.4 V gives 1.19 uA a side at tt
+xr1 sp r1 vssa sky130_fd_pr__res_high_po w=0.69 l=98  $ 47 kOhm, a sixth of 280 kOhm, so that 0.4 V gives 1.18 uA a side at tt
 xr2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.69 l=98  $ as xr1
 xr3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.69 l=98  $ as xr1
 xr4 r3 r4 vssa sky130_fd_pr__res_high_po w=0.69 l=98  $ as xr1

@@ -3,7 +3,7 @@
 RTL_SOURCES := $(sort $(wildcard rtl/ustov_*.sv))
 RTL_BUILD := build/rtl
 RTL_IVERILOG := iverilog -g2012 -Wall
-RTL_TEST_MODELS := model/ustov_vco_model.sv model/ustov_dac_model.sv
+RTL_TEST_MODELS := model/ustov_vco_model.sv model/ustov_dac_model.sv model/ustov_bench_drive.sv
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: rtl test-rtl synth-rtl

@@ -31,9 +31,9 @@ IDEAL_SPAN = post.IDEAL_SPAN
 CELLS = 8
 
 # Bench timing in us and input levels in u, as in the convert, linearity, recovery and wake decks
-CONVERT_RUN_US = 54.0
+CONVERT_RUN_US = 53.0
 CONVERT_LEVELS = (-0.9, -0.45, 0.0, 0.45, 0.9)
-LINEARITY_RUN_US = 72.0
+LINEARITY_RUN_US = 69.0
 LINEARITY_LEVELS = (-0.8, 0.0, 0.8)
 OVERDRIVE_HIGH = 1.5
 OVERDRIVE_LOW = -1.5
@@ -52,6 +52,9 @@ WAKE_RELEASE_US = 125.0
 TAP_LAG = 4 / 14
 EDGE_DELAYS_NS = (1.0, 1.2, 1.3, 1.1)
 POLES_MHZ = (2.0, 5.0)
+
+# Largest input and DAC terms of a ring in MHz at nominal K, g/2 at 150% FS plus four cells
+RING_SWING_MHZ = 2.5 * 1.5 + 0.5 * 4
 
 # Limits of the specification, the project's overdrive rows and the plan's floor budget
 FUNCTION_MIN = 0.5
@@ -82,8 +85,13 @@ WRAP_STOP_US = 250.0
 COLUMNS = ("time", "clk_s", "code0", "code1", "code2", "code3", "valid", "rst_n", "sleep",
            "inp_src", "inn_src", "fraction_p", "fraction_n") + tuple(f"xch.sel{cell}" for cell in range(CELLS))
 
-Case = namedtuple("Case", "gain start_p start_n run_us stop_us levels switches wake_us sleep_us runs pole",
-                  defaults=((), -1.0, 0.0, 0, 0.0))
+# One ring of the pair: its share of K, its free-running error in MHz at nominal K, the duty cycle
+# of ph, and the tap's rise after ph's rise and its duty cycle, all in cycles
+Ring = namedtuple("Ring", "scale offset duty lag tap_duty", defaults=(1.0, 0.0, 0.5, TAP_LAG, 0.5))
+IDEAL_PAIR = (Ring(), Ring())
+
+Case = namedtuple("Case", "gain start_p start_n run_us stop_us levels switches wake_us sleep_us runs pole rings "
+                  "dac_scale", defaults=((), -1.0, 0.0, 0, 0.0, IDEAL_PAIR, 1.0))
 Record = namedtuple("Record", "table segments runs")
 
 
@@ -164,11 +172,33 @@ def run_count(case):
     return math.ceil(case.stop_us / case.run_us - 1e-9)
 
 
+def check_ring(ring, name="ring"):
+    """A ring whose events keep the order ph rise, qd rise, ph fall, qd fall within a cycle."""
+    if len(ring) != len(Ring._fields):
+        raise MeasureError(f"{name}: {len(ring)} settings, {len(Ring._fields)} expected")
+    if ring.scale <= 0.0:
+        raise MeasureError(f"{name}: scale {ring.scale} must be positive")
+    if not 0.0 < ring.lag < ring.duty < ring.lag + ring.tap_duty < 1.0:
+        raise MeasureError(f"{name}: duty {ring.duty}, tap lag {ring.lag} and tap duty {ring.tap_duty} "
+                           f"put the ring's edges out of order")
+    return ring
+
+
 def plusargs(case):
     args = [f"+gain={case.gain:.9f}", f"+start_p={case.start_p:.9f}", f"+start_n={case.start_n:.9f}",
             f"+run_us={case.run_us:.6f}", f"+runs={run_count(case)}", f"+stop_us={case.stop_us:.6f}",
             f"+sleep_us={case.sleep_us:.6f}", f"+wake_us={case.wake_us:.6f}", f"+pole_mhz={case.pole:.6f}",
             f"+tap_lag={TAP_LAG:.9f}"]
+    if case.dac_scale <= 0.0:
+        raise MeasureError(f"DAC scale {case.dac_scale} must be positive")
+    args.append(f"+dac_scale={case.dac_scale:.9f}")
+    if len(case.rings) != 2:
+        raise MeasureError(f"{len(case.rings)} rings, a pair expected")
+    for side, ring in zip("pn", case.rings):
+        check_ring(ring, f"ring {side}")
+        args += [f"+scale_{side}={ring.scale:.9f}", f"+offset_{side}_mhz={ring.offset:.9f}",
+                 f"+duty_{side}={ring.duty:.9f}", f"+tap_lag_{side}={ring.lag:.9f}",
+                 f"+tap_duty_{side}={ring.tap_duty:.9f}"]
     for name, delay in zip(("ph_p", "qd_p", "ph_n", "qd_n"), EDGE_DELAYS_NS):
         args.append(f"+{name}_ns={delay:.4f}")
     if not 1 <= len(case.levels) <= 5 or len(case.switches) != len(case.levels) - 1:
@@ -243,11 +273,16 @@ def check_figures(figures, case):
         if name not in figures:
             raise MeasureError(f"the run printed no {name}")
 
-    # Check the pair frequency sum, which neither input nor DAC moves
-    # Each start from a start phase can add or drop one edge of each VCO.
-    expected = 16.0 * case.gain * figures["running_us"]
+    # Check the pair frequency sum, which neither input nor DAC moves while the rings match
+    # Each start from a start phase can add or drop one edge of each VCO, and a scale mismatch
+    # lets the input and DAC terms into the sum.
+    ring_p, ring_n = case.rings
+    rate = 8.0 * (ring_p.scale + ring_n.scale) + ring_p.scale * ring_p.offset + ring_n.scale * ring_n.offset
+    expected = case.gain * rate * figures["running_us"]
+    spread = case.gain * abs(ring_p.scale - ring_n.scale) * RING_SWING_MHZ * max(case.dac_scale, 1.0) \
+        * figures["running_us"]
     counted = figures["edges_p"] + figures["edges_n"]
-    if abs(counted - expected) > 2.0 * max(figures["starts"], 1):
+    if abs(counted - expected) > 2.0 * max(figures["starts"], 1) + spread:
         raise MeasureError(f"VCO pair counted {counted:.0f} edges, {expected:.1f} expected")
 
     # Check that every DAC step lags its count sample by a quarter sample
@@ -278,16 +313,22 @@ def parse_run(text, case):
 
 
 class Runner:
-    """Runs cases of the compiled testbench, WORKERS at a time."""
+    """Runs cases of the compiled testbench, workers at a time, every case with the runner's ring pair."""
 
-    def __init__(self, binary):
+    def __init__(self, binary, rings=IDEAL_PAIR, workers=WORKERS, dac_scale=1.0):
         if not os.path.isfile(binary):
             raise MeasureError(f"testbench {binary} is not built")
+        if workers < 1:
+            raise MeasureError(f"{workers} workers, at least one is needed")
         self.binary = binary
+        self.rings = tuple(check_ring(Ring(*ring), f"ring {side}") for side, ring in zip("pn", rings))
+        self.workers = workers
+        self.dac_scale = dac_scale
         self.count = 0
         self.lock = threading.Lock()
 
     def record(self, case):
+        case = case._replace(rings=self.rings, dac_scale=self.dac_scale)
         result = subprocess.run(["vvp", "-n", self.binary] + plusargs(case),
                                 capture_output=True, text=True, check=False)
         if result.returncode != 0:
@@ -298,7 +339,7 @@ class Runner:
 
     def map(self, work, items):
         """work(item) for every item, each worker running its vvp runs one after another."""
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
             return list(pool.map(work, items))
 
 
@@ -589,11 +630,17 @@ def review_wrap(runner, phases, pole):
 
 
 def check_model(runner, pole):
-    """Long-run mean code against the loop's steady state, both signs and two gains."""
+    """Long-run mean code against the loop's steady state, both signs and two gains, on a matched pair."""
     print(f"model check, ring pole {pole:g} MHz: long-run mean code against 4 + g u / (1 + 2 d)")
     points = ((1.0, 0.5), (1.0, -0.5), (1.4, 0.9), (0.6, -0.9))
-    means = runner.map(lambda point: sum(runner.record(single_case(point[0], (0.3, 0.8), point[1], 341.0, pole))
-                                         .runs[0].codes()[1][-256:]) / 256, points)
+    rings, runner.rings = runner.rings, IDEAL_PAIR
+    dac_scale, runner.dac_scale = runner.dac_scale, 1.0
+    try:
+        means = runner.map(lambda point: sum(runner.record(single_case(point[0], (0.3, 0.8), point[1], 341.0, pole))
+                                             .runs[0].codes()[1][-256:]) / 256, points)
+    finally:
+        runner.rings = rings
+        runner.dac_scale = dac_scale
     misses = 0
     for (gain, u), mean in zip(points, means):
         expected = ideal_code(gain, u)
@@ -668,6 +715,83 @@ def summary(pole, sweep, fine, window, wrap, corners):
     print(f"benches fail at K {', '.join(f'{step:+.0f}%' for step in failed) or 'none'}", flush=True)
 
 
+def pair_rings(rings, mismatch, offset):
+    """The pair with a K mismatch in % and a free-running offset in MHz split evenly between the rings."""
+    ring_p, ring_n = rings
+    return (ring_p._replace(scale=ring_p.scale * (1.0 + mismatch / 200.0), offset=ring_p.offset + offset / 2.0),
+            ring_n._replace(scale=ring_n.scale * (1.0 - mismatch / 200.0), offset=ring_n.offset - offset / 2.0))
+
+
+def pair_grid(args):
+    return [(mismatch, offset) for mismatch in args.pair_mismatch for offset in args.pair_offsets]
+
+
+def pair_points(runner, steps, grid):
+    """Each K step and pair mismatch in turn, with the runner's rings set to that pair."""
+    base = runner.rings
+    try:
+        for step in steps:
+            for mismatch, offset in grid:
+                runner.rings = pair_rings(base, mismatch, offset)
+                yield step, gain_of(step), mismatch, offset
+    finally:
+        runner.rings = base
+
+
+def pair_floor_sweep(runner, phases, steps, pole, grid):
+    """Linearity bench over K and the pair's mismatch, worst of the start phases."""
+    print(f"\npair floor, ring pole {pole:g} MHz: linearity bench over {len(phases)} start phases")
+    print(f"{'K':>7} {'dK':>6} {'df0':>7} {'inl':>7} {'phase':>6} {'floor':>7} {'phase':>6} {'mid':>8}")
+    results = {}
+    for step, gain, mismatch, offset in pair_points(runner, steps, grid):
+        figures = runner.map(
+            lambda phase: linearity_figures(runner.record(linearity_case(gain, phase, pole)), gain), phases)
+        point = linearity_point(figures)
+        results[(step, mismatch, offset)] = point
+        print(f"{step:+6.2f}% {mismatch:+5.1f}% {offset:+7.3f} {point['inl']:7.4f} {point['inl_phase']:6d} "
+              f"{point['floor']:7.4f} {point['floor_phase']:6d} {point['deviations'][1]:8.4f}", flush=True)
+    return results
+
+
+def pair_recovery_sweep(runner, phases, steps, pole, grid):
+    """Recovery bench over K and the pair's mismatch, worst of the start phases."""
+    print(f"\npair recovery, ring pole {pole:g} MHz: recovery bench over {len(phases)} start phases")
+    print(f"{'K':>7} {'dK':>6} {'df0':>7} {'recovery':>9} {'phase':>6} {'own':>5} {'wander':>7} {'phase':>6}  result")
+    results = {}
+    for step, gain, mismatch, offset in pair_points(runner, steps, grid):
+        figures = runner.map(lambda phase: recovery_figures(runner.record(recovery_case(gain, phase, pole))),
+                             phases)
+        index, slowest = worst(figures, key=lambda f: count_key(f["samples"]))
+        wander_index, widest = worst(figures, key=lambda f: f["wander"])
+        own = worst(figures, key=lambda f: count_key(f["own"]))[1]["own"]
+        passed = slowest["samples"] is not None and slowest["samples"] <= RECOVERY_MAX
+        results[(step, mismatch, offset)] = {"recovery": slowest["samples"], "own": own,
+                                             "wander": widest["wander"], "passed": passed}
+        print(f"{step:+6.2f}% {mismatch:+5.1f}% {offset:+7.3f} {show(slowest['samples']):>9} {index:6d} "
+              f"{show(own):>5} {widest['wander']:7.3f} {wander_index:6d}  {verdict(passed)}", flush=True)
+    return results
+
+
+def pair_summary(floors, recoveries):
+    """Worst figures of the pair sweeps."""
+    lines = []
+    if floors:
+        key, point = worst(list(floors.items()), key=lambda item: item[1]["inl"])[1]
+        lines.append(f"pair_inl_worst_pct_fs = {point['inl']:.4f}   (K {key[0]:+.2f}%, dK {key[1]:+.1f}%, "
+                     f"df0 {key[2]:+.3f} MHz)")
+        key, point = worst(list(floors.items()), key=lambda item: item[1]["floor"])[1]
+        lines.append(f"pair_floor_worst_pct_fs = {point['floor']:.4f}   (K {key[0]:+.2f}%, dK {key[1]:+.1f}%, "
+                     f"df0 {key[2]:+.3f} MHz)")
+    if recoveries:
+        key, point = worst(list(recoveries.items()), key=lambda item: count_key(item[1]["recovery"]))[1]
+        lines.append(f"pair_recovery_worst_samples = {show(point['recovery'])}   (K {key[0]:+.2f}%, "
+                     f"dK {key[1]:+.1f}%, df0 {key[2]:+.3f} MHz)")
+        key, point = worst(list(recoveries.items()), key=lambda item: item[1]["wander"])[1]
+        lines.append(f"pair_wander_worst_pct = {point['wander']:.4f}   (K {key[0]:+.2f}%, dK {key[1]:+.1f}%, "
+                     f"df0 {key[2]:+.3f} MHz)")
+    return lines
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--binary", default=os.path.join(ROOT, "build", "model", "ustov_loop_sweep_tb.vvp"))
@@ -679,6 +803,23 @@ def parse_arguments(argv):
     parser.add_argument("--k", type=float, nargs="+", default=None,
                         help="whole-bench K points in %% instead of -40 to +50 in 1%% steps")
     parser.add_argument("--log", help="also write the report to this file")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="vvp runs at once (3)")
+    parser.add_argument("--mode", choices=("full", "floor", "recovery"), default="full",
+                        help="every bench and review case, or only the linearity or recovery bench over the pair grid")
+    parser.add_argument("--scale", type=float, nargs=2, default=[1.0, 1.0], metavar=("P", "N"),
+                        help="each ring's share of K (1 1)")
+    parser.add_argument("--offset", type=float, nargs=2, default=[0.0, 0.0], metavar=("P", "N"),
+                        help="each ring's free-running error in MHz at nominal K (0 0)")
+    parser.add_argument("--timing-p", type=float, nargs=3, default=None, metavar=("DUTY", "LAG", "TAP_DUTY"),
+                        help="duty cycle of ph_p, lag of qd_p's rise and duty cycle of qd_p, in cycles")
+    parser.add_argument("--timing-n", type=float, nargs=3, default=None, metavar=("DUTY", "LAG", "TAP_DUTY"),
+                        help="the same for VCO_n")
+    parser.add_argument("--dac-scale", type=float, default=1.0,
+                        help="DAC strength a cell against the input gain, 1 for the design point's d = 0.5 g / 5")
+    parser.add_argument("--pair-mismatch", type=float, nargs="+", default=[0.0],
+                        help="K mismatch of ring p over ring n in %%, split evenly, for the floor and recovery modes")
+    parser.add_argument("--pair-offsets", type=float, nargs="+", default=[0.0],
+                        help="free-running offset of ring p over ring n in MHz, split evenly")
     args = parser.parse_args(argv)
     if args.phases < 1:
         parser.error(f"--phases {args.phases}: at least one start phase is needed")
@@ -687,12 +828,30 @@ def parse_arguments(argv):
     for value in list(args.corner_k) + list(args.k or []):
         if not K_SANE[0] < value < K_SANE[1]:
             parser.error(f"K {value:+g}% is outside {K_SANE[0]:+g}% to {K_SANE[1]:+g}%")
+    if args.dac_scale <= 0.0:
+        parser.error(f"--dac-scale {args.dac_scale}: the DAC scale must be positive")
+    if args.workers < 1:
+        parser.error(f"--workers {args.workers}: at least one worker is needed")
+    if args.mode != "full" and args.k is None and not args.corner_k:
+        parser.error(f"--mode {args.mode} needs --k or --corner-k")
+    if any(abs(value) >= 50.0 for value in args.pair_mismatch):
+        parser.error("--pair-mismatch: a K mismatch must stay within +-50%")
+    rings = []
+    for side, timing, scale, offset in zip("pn", (args.timing_p, args.timing_n), args.scale, args.offset):
+        ring = Ring(scale=scale, offset=offset)
+        if timing is not None:
+            ring = ring._replace(duty=timing[0], lag=timing[1], tap_duty=timing[2])
+        try:
+            rings.append(check_ring(ring, f"ring {side}"))
+        except MeasureError as error:
+            parser.error(str(error))
+    args.rings = tuple(rings)
     return args
 
 
 def main(argv=None):
     args = parse_arguments(argv)
-    runner = Runner(args.binary)
+    runner = Runner(args.binary, args.rings, args.workers, args.dac_scale)
     if args.log:
         sys.stdout = Tee(args.log)
 
@@ -700,12 +859,35 @@ def main(argv=None):
     coarse = [float(step) for step in range(K_LOWEST, K_HIGHEST + 1)] if args.k is None else sorted(args.k)
     fine = [step for step in fine_steps([0.0] + list(args.corner_k)) if step not in coarse]
     started = datetime.datetime.now(datetime.timezone.utc)
-    print(f"loop sweep: {len(phases)} start phases from seed {SEED}, {WORKERS} vvp runs at once, "
+    print(f"loop sweep: {len(phases)} start phases from seed {SEED}, {runner.workers} vvp runs at once, "
           f"started {started:%Y-%m-%d %H:%M} UTC")
     print(f"ring poles {', '.join(f'{pole:g}' for pole in args.poles)} MHz, tap lag {TAP_LAG:.4f} cycle, "
           f"edge delays {', '.join(f'{delay:g}' for delay in EDGE_DELAYS_NS)} ns (ph_p, qd_p, ph_n, qd_n)")
-    print(f"corner K {', '.join(f'{value:+g}%' for value in args.corner_k) or 'none given'}; "
+    for side, ring in zip("pn", runner.rings):
+        print(f"ring {side}: scale {ring.scale:g}, offset {ring.offset:+g} MHz, duty {ring.duty:.4f}, "
+              f"tap lag {ring.lag:.4f}, tap duty {ring.tap_duty:.4f}")
+    print(f"DAC scale {runner.dac_scale:g}; corner K {', '.join(f'{value:+g}%' for value in args.corner_k) or 'none given'}; "
           f"{len(coarse)} whole-bench points and {len(fine)} tenth steps")
+
+    # Run only one bench over the pair grid
+    if args.mode != "full":
+        steps = sorted(set(coarse if args.k is not None else []) | set(fine_steps(args.corner_k, reach=FINE_REACH)
+                                                                        if args.corner_k else set()))
+        grid = pair_grid(args)
+        print(f"mode {args.mode}: {len(steps)} K points, K mismatch {', '.join(f'{m:+g}%' for m in args.pair_mismatch)}, "
+              f"offsets {', '.join(f'{o:+g}' for o in args.pair_offsets)} MHz")
+        for pole in args.poles:
+            check_model(runner, pole)
+            if args.mode == "floor":
+                lines = pair_summary(pair_floor_sweep(runner, phases, steps, pole, grid), {})
+            else:
+                lines = pair_summary({}, pair_recovery_sweep(runner, phases, steps, pole, grid))
+            print(f"\nsummary, ring pole {pole:g} MHz")
+            for line in lines:
+                print(line)
+        finished = datetime.datetime.now(datetime.timezone.utc)
+        print(f"vvp runs = {runner.count}, finished {finished:%Y-%m-%d %H:%M} UTC")
+        return
 
     for pole in args.poles:
         check_model(runner, pole)

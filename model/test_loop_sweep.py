@@ -384,6 +384,12 @@ def test_fine_steps_refuse_a_corner_outside_reason():
     (["--corner-k", "-7.4", "250"], "K \\+250% is outside"),
     (["--corner-k", "tt"], "invalid float value"),
     (["--k", "-100"], "K -100% is outside"),
+    (["--workers", "0"], "at least one worker"),
+    (["--mode", "floor"], "needs --k or --corner-k"),
+    (["--k", "10", "--pair-mismatch", "60"], "within \\+-50%"),
+    (["--timing-p", "0.26", "0.27", "0.4"], "ring p: .* out of order"),
+    (["--timing-n", "0.4", "0.27"], "expected 3 arguments"),
+    (["--scale", "1", "-1"], "ring n: scale -1.0 must be positive"),
 ])
 def test_bad_arguments_fail_with_a_clear_message(argv, message, capsys):
     with pytest.raises(SystemExit):
@@ -430,6 +436,79 @@ def test_plusargs_carry_the_ring_and_the_run_count():
     assert "+runs=2" in args and "+pole_mhz=5.000000" in args and "+tap_lag=0.285714286" in args
     assert [arg for arg in args if arg.endswith("_ns=1.0000") or arg.endswith("_ns=1.3000")] == \
         ["+ph_p_ns=1.0000", "+ph_n_ns=1.3000"]
+
+
+def test_plusargs_give_each_ring_its_own_settings():
+    rings = (loop_sweep.Ring(1.02, 0.1, 0.41, 0.27, 0.46), loop_sweep.Ring(0.98, -0.1, 0.32, 0.26, 0.40))
+    args = loop_sweep.plusargs(loop_sweep.single_case(1.0, (0.1, 0.2), 0.0, 50.0)._replace(rings=rings))
+    for wanted in ("+scale_p=1.020000000", "+scale_n=0.980000000", "+offset_p_mhz=0.100000000",
+                   "+offset_n_mhz=-0.100000000", "+duty_p=0.410000000", "+duty_n=0.320000000",
+                   "+tap_lag_p=0.270000000", "+tap_lag_n=0.260000000", "+tap_duty_p=0.460000000",
+                   "+tap_duty_n=0.400000000"):
+        assert wanted in args
+
+
+def test_plusargs_default_to_the_ideal_ring():
+    args = loop_sweep.plusargs(loop_sweep.single_case(1.0, (0.1, 0.2), 0.0, 50.0))
+    for side in "pn":
+        assert f"+scale_{side}=1.000000000" in args and f"+duty_{side}=0.500000000" in args
+        assert f"+tap_lag_{side}=0.285714286" in args and f"+tap_duty_{side}=0.500000000" in args
+        assert f"+offset_{side}_mhz=0.000000000" in args
+
+
+@pytest.mark.parametrize("ring, message", [
+    (loop_sweep.Ring(duty=0.26, lag=0.27), "out of order"),
+    (loop_sweep.Ring(duty=0.5, lag=0.3, tap_duty=0.15), "out of order"),
+    (loop_sweep.Ring(duty=0.5, lag=0.3, tap_duty=0.75), "out of order"),
+    (loop_sweep.Ring(scale=0.0), "must be positive"),
+])
+def test_rings_with_edges_out_of_order_or_no_gain_fail(ring, message):
+    with pytest.raises(MeasureError, match=message):
+        loop_sweep.check_ring(ring)
+
+
+def test_pair_rings_split_the_mismatch_evenly_with_ring_p_high():
+    base = (loop_sweep.Ring(offset=-1.0), loop_sweep.Ring(offset=-1.0))
+    ring_p, ring_n = loop_sweep.pair_rings(base, 4.0, 0.2)
+    assert (ring_p.scale, ring_n.scale) == pytest.approx((1.02, 0.98))
+    assert (ring_p.offset, ring_n.offset) == pytest.approx((-0.9, -1.1))
+    ring_p, ring_n = loop_sweep.pair_rings(base, -4.0, -0.2)
+    assert (ring_p.scale, ring_n.scale) == pytest.approx((0.98, 1.02))
+    assert (ring_p.offset, ring_n.offset) == pytest.approx((-1.1, -0.9))
+
+
+def test_edge_check_follows_each_ring_scale_and_offset():
+    # Rings of scale 1.1 and 0.9 with offsets +1 and -1 MHz run 8 (1.1 + 0.9) + 1.1 - 0.9 = 16.2
+    # cycles a microsecond together; the scale mismatch allows 0.2 x 5.75 more a microsecond.
+    rings = (loop_sweep.Ring(1.1, 1.0), loop_sweep.Ring(0.9, -1.0))
+    runs = [Run([4] * 10, 0.0)]
+    figures = loop_sweep.parse_rows(run_text(runs, edges=16.2 * 11))[1]
+    loop_sweep.check_figures(figures, case()._replace(rings=rings))
+    figures = loop_sweep.parse_rows(run_text(runs, edges=16.2 * 11 + 2 + 0.2 * 5.75 * 11 - 0.5))[1]
+    loop_sweep.check_figures(figures, case()._replace(rings=rings))
+    figures = loop_sweep.parse_rows(run_text(runs, edges=16.2 * 11 + 2 + 0.2 * 5.75 * 11 + 1))[1]
+    with pytest.raises(MeasureError, match="VCO pair counted"):
+        loop_sweep.check_figures(figures, case()._replace(rings=rings))
+    figures = loop_sweep.parse_rows(run_text(runs, edges=16.0 * 11))[1]
+    loop_sweep.check_figures(figures, case())
+    with pytest.raises(MeasureError, match="VCO pair counted"):
+        loop_sweep.check_figures(figures, case()._replace(rings=(loop_sweep.Ring(offset=1.0), loop_sweep.Ring(offset=1.0))))
+
+
+def test_pair_summary_takes_the_worst_in_both_orders():
+    quiet = {"inl": 0.2, "floor": 0.3}
+    loud = {"inl": 0.5, "floor": 0.25}
+    for order in ((quiet, loud), (loud, quiet)):
+        floors = dict(zip(((10.5, 0.0, 0.1), (10.5, 3.0, -0.1)), order))
+        lines = loop_sweep.pair_summary(floors, {})
+        assert lines[0].startswith("pair_inl_worst_pct_fs = 0.5000")
+        assert lines[1].startswith("pair_floor_worst_pct_fs = 0.3000")
+    slow = {"recovery": None, "own": 40, "wander": 0.3}
+    fast = {"recovery": 36, "own": 36, "wander": 0.6}
+    for order in ((slow, fast), (fast, slow)):
+        lines = loop_sweep.pair_summary({}, dict(zip(((36.8, 0.0, 0.0), (36.8, 3.0, 0.0)), order)))
+        assert lines[0].startswith("pair_recovery_worst_samples = none")
+        assert lines[1].startswith("pair_wander_worst_pct = 0.6000")
 
 
 def spice_number(text):
@@ -603,6 +682,20 @@ def test_testbench_stops_the_vcos_in_sleep():
     assert loop_sweep.wake_figures(parsed)["valid_us"] == pytest.approx(16.53175, abs=1e-4)
 
 
+@pytest.mark.parametrize("mismatch, offset", [(0.0, 0.4), (0.0, -0.4), (5.0, 0.0)])
+def test_testbench_moves_the_mean_code_with_the_pair_mismatch(mismatch, offset):
+    # At K 1 the pair's frequency difference reads (y - 4) (1 + 2 d), so 0.4 MHz moves mid-scale
+    # by 0.2 codes, and a ring p 5% above ring n by 8 x 0.05 / 2 = 0.2 codes.
+    rings = loop_sweep.pair_rings(loop_sweep.IDEAL_PAIR, mismatch, offset)
+    ring_p, ring_n = rings
+    runner = loop_sweep.Runner(BINARY, rings, 1)
+    parsed = runner.record(loop_sweep.single_case(1.0, (0.3, 0.8), 0.0, 341.0, 2.0))
+    mean = sum(parsed.runs[0].codes()[1][-256:]) / 256
+    shift = (ring_p.scale * (8.0 + ring_p.offset) - ring_n.scale * (8.0 + ring_n.offset)) / 2.0
+    assert mean == pytest.approx(4.0 + shift, abs=0.02)
+    assert abs(shift) > 0.15
+
+
 def test_testbench_dac_lags_the_count_sample_by_a_quarter_sample():
     _, figures = run_testbench(loop_sweep.convert_case(1.0, (0.3, 0.8), 5.0))
     assert int(figures["dac_changes"]) > 100
@@ -632,7 +725,7 @@ def ring_edges(binary, **settings):
     return [(signal, int(level), float(time)) for signal, level, time in edges]
 
 
-def expected_edges(frequency_mhz, step_mhz, step_ns, pole_mhz, lag, delays, until_ns):
+def expected_edges(frequency_mhz, step_mhz, step_ns, pole_mhz, lag, delays, until_ns, duty=0.5, tap_duty=0.5):
     """Edge times of a ring that starts at phase 0 and steps its target at step_ns."""
     tau = 1e3 / (2 * math.pi * pole_mhz) if pole_mhz > 0 else 0.0
     start_ns = 1.0
@@ -648,7 +741,7 @@ def expected_edges(frequency_mhz, step_mhz, step_ns, pole_mhz, lag, delays, unti
 
     edges = []
     for index in range(1, 4 * int(until_ns * 1e-3 * max(frequency_mhz, step_mhz)) + 8):
-        goal = (index >> 2) + (0.0, lag, 0.5, 0.5 + lag)[index & 3]
+        goal = (index >> 2) + (0.0, lag, duty, lag + tap_duty)[index & 3]
         low, high = start_ns, 10 * until_ns
         for _ in range(200):
             middle = (low + high) / 2
@@ -669,6 +762,19 @@ def test_ring_edges_follow_the_pole_and_the_tap(ring_bench, pole):
     model = ring_edges(ring_bench, pole_mhz=pole, tap_lag=4 / 14, ph_delay_ns=1.0, qd_delay_ns=1.25,
                        step_ns=400.0, stop_ns=1200.0)
     expected = expected_edges(8.0, 12.0, 400.0, pole, 4 / 14, delays, 1200.0)
+    assert len(model) == len(expected) > 40
+    for (signal, level, time), (want_signal, want_level, want_time) in zip(model, expected):
+        assert (signal, level) == (want_signal, want_level)
+        assert time == pytest.approx(want_time, abs=0.002)
+
+
+def test_ring_edges_follow_an_uneven_duty_cycle(ring_bench):
+    # The drawn ring's buffered output is high for about 0.32 of a cycle at the fast corner,
+    # so its fall comes 23 ns ahead of half a cycle at 8 MHz.
+    delays = {"ph": 1.0, "qd": 1.25}
+    model = ring_edges(ring_bench, pole_mhz=2.0, duty=0.32, tap_lag=0.26, tap_duty=0.4, ph_delay_ns=1.0,
+                       qd_delay_ns=1.25, step_ns=400.0, stop_ns=1200.0)
+    expected = expected_edges(8.0, 12.0, 400.0, 2.0, 0.26, delays, 1200.0, duty=0.32, tap_duty=0.4)
     assert len(model) == len(expected) > 40
     for (signal, level, time), (want_signal, want_level, want_time) in zip(model, expected):
         assert (signal, level) == (want_signal, want_level)

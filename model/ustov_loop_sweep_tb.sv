@@ -24,6 +24,17 @@ module ustov_loop_sweep_tb;
     real wake_us = -1.0;
     real pole_mhz = 0.0;
     real tap_lag = 4.0 / 14.0;
+    real scale_p = 1.0;
+    real scale_n = 1.0;
+    real offset_p_mhz = 0.0;
+    real offset_n_mhz = 0.0;
+    real duty_p = 0.5;
+    real duty_n = 0.5;
+    real tap_lag_p;
+    real tap_lag_n;
+    real tap_duty_p = 0.5;
+    real tap_duty_n = 0.5;
+    real dac_scale = 1.0;
     real ph_p_ns = 0.0;
     real qd_p_ns = 0.0;
     real ph_n_ns = 0.0;
@@ -31,9 +42,9 @@ module ustov_loop_sweep_tb;
     real level [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
     real switch_us [5] = '{-1.0, -1.0, -1.0, -1.0, -1.0};
 
-    logic [7:0] in_vec = 8'h00;
-    logic clk_m = 1'b1;
-    logic clk_s = 1'b0;
+    logic [7:0] in_vec;
+    logic clk_m;
+    logic clk_s;
     logic rst_n = 1'b0;
     logic sleep = 1'b0;
     logic powered = 1'b0;
@@ -51,6 +62,8 @@ module ustov_loop_sweep_tb;
     real  drive_n;
     real  dac_p;
     real  dac_n;
+    real  sink_p;
+    real  sink_n;
     int   edges_p;
     int   edges_n;
     int   starts = 0;
@@ -69,37 +82,22 @@ module ustov_loop_sweep_tb;
 
     ustov_dac_model dac (.sel, .dac_p, .dac_n);
 
+    // Scale the cells against the input gain, as the drawn DAC and transconductor spread apart
+    assign sink_p = dac_scale * dac_p;
+    assign sink_n = dac_scale * dac_n;
+
     ustov_vco_model vco_p (
-        .enable, .start_phase(start_p), .gain, .drive(drive_p), .dac(dac_p), .pole_mhz, .tap_lag,
+        .enable, .start_phase(start_p), .gain, .scale(scale_p), .offset_mhz(offset_p_mhz), .drive(drive_p),
+        .dac(sink_p), .pole_mhz, .duty(duty_p), .tap_lag(tap_lag_p), .tap_duty(tap_duty_p),
         .ph_delay_ns(ph_p_ns), .qd_delay_ns(qd_p_ns), .ph(ph_p), .qd(qd_p), .edges(edges_p)
     );
     ustov_vco_model vco_n (
-        .enable, .start_phase(start_n), .gain, .drive(drive_n), .dac(dac_n), .pole_mhz, .tap_lag,
+        .enable, .start_phase(start_n), .gain, .scale(scale_n), .offset_mhz(offset_n_mhz), .drive(drive_n),
+        .dac(sink_n), .pole_mhz, .duty(duty_n), .tap_lag(tap_lag_n), .tap_duty(tap_duty_n),
         .ph_delay_ns(ph_n_ns), .qd_delay_ns(qd_n_ns), .ph(ph_n), .qd(qd_n), .edges(edges_n)
     );
 
-    // Clocks as in the channel fixture
-    // clk_s rises on a falling edge of clk_m, so the synchronizer never races it.
-    always #31.25 clk_m = ~clk_m;
-
-    initial begin
-        #31.25;
-        forever begin
-            clk_s = 1'b1;
-            #500;
-            clk_s = 1'b0;
-            #500;
-        end
-    end
-
-    // Drive the logic inputs from just after time 0, as the cosimulation shim does
-    initial begin
-        #0.1;
-        forever begin
-            in_vec = {sleep, rst_n, clk_s, clk_m, qd_n, ph_n, qd_p, ph_p};
-            @(sleep or rst_n or clk_s or clk_m or qd_n or ph_n or qd_p or ph_p);
-        end
-    end
+    ustov_bench_drive drive (.sleep, .rst_n, .ph_p, .qd_p, .ph_n, .qd_n, .clk_m, .clk_s, .in_vec);
 
     // Read the case from plusargs
     initial begin
@@ -115,6 +113,19 @@ module ustov_loop_sweep_tb;
         void'($value$plusargs("wake_us=%f", wake_us));
         void'($value$plusargs("pole_mhz=%f", pole_mhz));
         void'($value$plusargs("tap_lag=%f", tap_lag));
+        tap_lag_p = tap_lag;
+        tap_lag_n = tap_lag;
+        void'($value$plusargs("tap_lag_p=%f", tap_lag_p));
+        void'($value$plusargs("tap_lag_n=%f", tap_lag_n));
+        void'($value$plusargs("scale_p=%f", scale_p));
+        void'($value$plusargs("scale_n=%f", scale_n));
+        void'($value$plusargs("offset_p_mhz=%f", offset_p_mhz));
+        void'($value$plusargs("offset_n_mhz=%f", offset_n_mhz));
+        void'($value$plusargs("duty_p=%f", duty_p));
+        void'($value$plusargs("duty_n=%f", duty_n));
+        void'($value$plusargs("tap_duty_p=%f", tap_duty_p));
+        void'($value$plusargs("tap_duty_n=%f", tap_duty_n));
+        void'($value$plusargs("dac_scale=%f", dac_scale));
         void'($value$plusargs("ph_p_ns=%f", ph_p_ns));
         void'($value$plusargs("qd_p_ns=%f", qd_p_ns));
         void'($value$plusargs("ph_n_ns=%f", ph_n_ns));
@@ -132,6 +143,13 @@ module ustov_loop_sweep_tb;
                  gain, start_p, start_n, run_us, runs, stop_us, sleep_us, wake_us);
         $display("ring pole %.3f MHz tap lag %.4f delays ph_p %.3f qd_p %.3f ph_n %.3f qd_n %.3f ns",
                  pole_mhz, tap_lag, ph_p_ns, qd_p_ns, ph_n_ns, qd_n_ns);
+        $display("ring p scale %.5f offset %.4f MHz duty %.4f tap lag %.4f tap duty %.4f",
+                 scale_p, offset_p_mhz, duty_p, tap_lag_p, tap_duty_p);
+        $display("ring n scale %.5f offset %.4f MHz duty %.4f tap lag %.4f tap duty %.4f",
+                 scale_n, offset_n_mhz, duty_n, tap_lag_n, tap_duty_n);
+        $display("dac scale %.5f", dac_scale);
+        if (scale_p <= 0.0 || scale_n <= 0.0 || dac_scale <= 0.0)
+            $fatal(1, "ring scales %f and %f and DAC scale %f must be positive", scale_p, scale_n, dac_scale);
         $display("levels %.4f %.4f %.4f %.4f %.4f switched at %.3f %.3f %.3f %.3f us",
                  level[0], level[1], level[2], level[3], level[4],
                  switch_us[1], switch_us[2], switch_us[3], switch_us[4]);

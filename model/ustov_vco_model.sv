@@ -7,10 +7,14 @@ module ustov_vco_model #(
     input  logic enable,
     input  real  start_phase,
     input  real  gain,
+    input  real  scale,
+    input  real  offset_mhz,
     input  real  drive,
     input  real  dac,
     input  real  pole_mhz,
+    input  real  duty,
     input  real  tap_lag,
+    input  real  tap_duty,
     input  real  ph_delay_ns,
     input  real  qd_delay_ns,
     output logic ph,
@@ -36,8 +40,9 @@ module ustov_vco_model #(
     bit     running = 1'b0;
 
     // Tune the ring in MHz
-    // K scales the whole control current, so the mid-scale frequency moves with it.
-    assign target = gain * (CENTER + drive - dac);
+    // K scales the whole control current, so the mid-scale frequency moves with it. scale is
+    // this ring's own share of K and offset_mhz its free-running error, both for pair mismatch.
+    assign target = gain * scale * (CENTER + offset_mhz + drive - dac);
 
     // Relax the frequency to its target through the ctl pole, time constant in ns
     function automatic real settle(input real elapsed);
@@ -152,9 +157,10 @@ module ustov_vco_model #(
 
     always @(enable) begin
         if (enable === 1'b1 && !running) begin
-            if (tap_lag <= 0.0 || tap_lag >= 0.5)
-                $fatal(1, "tap lag %f cycle is outside 0..0.5", tap_lag);
-            offset    = '{0.0, tap_lag, 0.5, 0.5 + tap_lag};
+            // The decoder needs ph rise, qd rise, ph fall and qd fall in this order within a cycle
+            if (tap_lag <= 0.0 || duty <= tap_lag || tap_lag + tap_duty <= duty || tap_lag + tap_duty >= 1.0)
+                $fatal(1, "ring timing out of order: duty %f, tap lag %f, tap duty %f", duty, tap_lag, tap_duty);
+            offset    = '{0.0, tap_lag, duty, tap_lag + tap_duty};
             tau       = (pole_mhz > 0.0) ? 1.0e3 / (2.0 * 3.14159265358979 * pole_mhz) : 0.0;
             phase     = start_phase;
             course    = target;
@@ -164,8 +170,8 @@ module ustov_vco_model #(
             event_index = 4 * longint'($floor(phase));
             while (boundary(event_index) <= phase)
                 event_index++;
-            ph_ring = (phase - $floor(phase) < 0.5);
-            qd_ring = (phase - tap_lag - $floor(phase - tap_lag) < 0.5);
+            ph_ring = (phase - $floor(phase) < duty);
+            qd_ring = (phase - tap_lag - $floor(phase - tap_lag) < tap_duty);
             schedule();
         end else if (enable !== 1'b1 && running) begin
             phase      = phase_now();

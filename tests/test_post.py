@@ -188,6 +188,7 @@ def test_recovery_counts_from_the_switch_to_the_end_of_the_settled_window(tmp_pa
     # ideal span's band of 0.025 would pass, and the window starting 9 samples in holds one (0.007).
     assert figures["span_codes"] == pytest.approx(4.0)
     assert figures["recovery_samples"] == 9 + 32
+    assert figures["recovery_settled"] == 1
     assert figures["overdrive_high_code"] == pytest.approx(8.0)
     assert figures["overdrive_low_code"] == pytest.approx(0.0)
     assert figures["reference_code"] == pytest.approx(5.0)
@@ -206,6 +207,26 @@ def test_recovery_that_stalls_at_mid_scale_fails(tmp_path):
     write_record(tmp_path / "recovery.txt", [overdrive_run([4] * 50, [4] * 50, [4] * 60), Run(steady(5, 70), 0.2)])
     status, figures, _ = run_post("recovery", tmp_path)
     assert status != 0 and "recovery_samples" not in figures
+
+
+def test_recovery_that_never_settles_reads_past_its_record(tmp_path):
+    # the overdrive codes stay judged, and 201 codes at mid-scale read as 202 samples
+    write_record(tmp_path / "recovery.txt", [overdrive_run([8] * 50, [0] * 50, [4] * 201), Run(steady(5, 70), 0.2)])
+    status, figures, _ = run_post("recovery", tmp_path)
+    assert status == 0
+    assert figures["recovery_settled"] == 0
+    assert figures["recovery_samples"] == 202
+    assert figures["overdrive_high_code"] == pytest.approx(8.0)
+    assert figures["overdrive_low_code"] == pytest.approx(0.0)
+
+
+def test_recovery_that_leaves_the_band_at_the_end_reads_past_its_record(tmp_path):
+    # settled early, then one six at the peak of the last window lifts it 16/272 above a reference of 5,
+    # outside the band of 0.02
+    end = [5] * 185 + [6] + [5] * 15
+    write_record(tmp_path / "recovery.txt", [overdrive_run([8] * 50, [0] * 50, end), Run(steady(5, 70), 0.2)])
+    status, figures, _ = run_post("recovery", tmp_path)
+    assert status == 0 and figures["recovery_samples"] == 202 and figures["recovery_settled"] == 0
 
 
 def test_recovery_without_reference_run_fails(tmp_path):
@@ -229,6 +250,7 @@ def test_wake_counts_from_sleep_release(tmp_path):
     # the first settled window holds one eight at weight 1 (0.011 codes high) and spans
     # wake samples 19..50, whose edge is at 121.6 us; sleep falls at 76.1 us
     assert figures["wake_us"] == pytest.approx(121.6 - 76.1)
+    assert figures["wake_settled"] == 1
 
 
 def test_wake_of_a_stalled_channel_fails(tmp_path):
@@ -236,6 +258,17 @@ def test_wake_of_a_stalled_channel_fails(tmp_path):
     write_record(tmp_path / "wake.txt", [Run(dithered(8, 70), 0.2), waking], sleep=WAKE_SLEEP)
     status, figures, error = run_post("wake", tmp_path)
     assert status != 0 and "wake_us" not in figures and "record ends" in error
+
+
+def test_wake_that_never_settles_reads_past_its_record(tmp_path):
+    # the waking run is valid from 9 us after its reset and stalls at mid-scale for 220 samples
+    waking = Run(steady(4, 230), 0.2, valid_from=9)
+    write_record(tmp_path / "wake.txt", [Run(dithered(8, 70), 0.2), waking], sleep=WAKE_SLEEP)
+    status, figures, _ = run_post("wake", tmp_path)
+    assert status == 0
+    assert figures["wake_settled"] == 0
+    # the last of the 230 codes is read at 72 + 229 + 0.6 = 301.6 us, one sample past it is 302.6 us
+    assert figures["wake_us"] == pytest.approx(302.6 - 76.1)
 
 
 def test_wake_with_the_reference_run_last_fails(tmp_path):

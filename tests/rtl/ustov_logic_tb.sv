@@ -41,10 +41,10 @@ module ustov_logic_tb;
     // Whole channel: cosim top, two ring models and the DAC model
     //------------------------------------------------------------------
 
-    logic [7:0]  channel_in = 8'h40;
+    logic [7:0]  channel_in;
     logic [12:0] channel_out;
-    logic        clk_m = 1'b1;
-    logic        clk_s = 1'b0;
+    logic        clk_m;
+    logic        clk_s;
     logic        rst_n = 1'b1;
     logic        sleep = 1'b0;
     logic        powered = 1'b0;
@@ -72,6 +72,9 @@ module ustov_logic_tb;
     int          edges_n;
     real         no_pole = 0.0;
     real         tap_lag = TAP_LAG;
+    real         half_duty = 0.5;
+    real         unit_scale = 1.0;
+    real         no_offset = 0.0;
     real         ph_delay = 1.0;
     real         qd_delay = 1.2;
     real         start_p = 0.3;
@@ -89,12 +92,14 @@ module ustov_logic_tb;
     ustov_dac_model dac (.sel, .dac_p, .dac_n);
 
     ustov_vco_model vco_p (
-        .enable(powered), .start_phase(start_p), .gain, .drive(drive_p), .dac(dac_p), .pole_mhz(no_pole),
-        .tap_lag, .ph_delay_ns(ph_delay), .qd_delay_ns(qd_delay), .ph(ph_p), .qd(qd_p), .edges(edges_p)
+        .enable(powered), .start_phase(start_p), .gain, .scale(unit_scale), .offset_mhz(no_offset),
+        .drive(drive_p), .dac(dac_p), .pole_mhz(no_pole), .duty(half_duty), .tap_lag, .tap_duty(half_duty),
+        .ph_delay_ns(ph_delay), .qd_delay_ns(qd_delay), .ph(ph_p), .qd(qd_p), .edges(edges_p)
     );
     ustov_vco_model vco_n (
-        .enable(powered), .start_phase(start_n), .gain, .drive(drive_n), .dac(dac_n), .pole_mhz(no_pole),
-        .tap_lag, .ph_delay_ns(ph_delay), .qd_delay_ns(qd_delay), .ph(ph_n), .qd(qd_n), .edges(edges_n)
+        .enable(powered), .start_phase(start_n), .gain, .scale(unit_scale), .offset_mhz(no_offset),
+        .drive(drive_n), .dac(dac_n), .pole_mhz(no_pole), .duty(half_duty), .tap_lag, .tap_duty(half_duty),
+        .ph_delay_ns(ph_delay), .qd_delay_ns(qd_delay), .ph(ph_n), .qd(qd_n), .edges(edges_n)
     );
 
     // Stall a ring by holding its signals where they are
@@ -104,30 +109,14 @@ module ustov_logic_tb;
     assign {drive_ph_p, drive_qd_p} = stall_p ? {held_ph_p, held_qd_p} : {ph_p, qd_p};
     assign {drive_ph_n, drive_qd_n} = stall_n ? {held_ph_n, held_qd_n} : {ph_n, qd_n};
 
-    // Clocks as in the channel fixture
-    always #31.25 clk_m = ~clk_m;
-
-    initial begin
-        #31.25;
-        forever begin
-            clk_s = 1'b1;
-            #500;
-            clk_s = 1'b0;
-            #500;
-        end
-    end
-
-    // Drive the logic inputs from just after time 0
+    // Drive the clocks and logic inputs
     // The cosimulation shim sets every input at time 0 before any always block waits, so the
     // logic sees no reset edge there. Holding rst_n high from time 0 leaves every flop unknown
     // in Icarus too, until the reset edge at 20 ns.
-    initial begin
-        #0.1;
-        forever begin
-            channel_in = {sleep, rst_n, clk_s, clk_m, drive_qd_n, drive_ph_n, drive_qd_p, drive_ph_p};
-            @(sleep or rst_n or clk_s or clk_m or drive_qd_n or drive_ph_n or drive_qd_p or drive_ph_p);
-        end
-    end
+    ustov_bench_drive #(.START(8'h40)) drive (
+        .sleep, .rst_n, .ph_p(drive_ph_p), .qd_p(drive_qd_p), .ph_n(drive_ph_n), .qd_n(drive_qd_n),
+        .clk_m, .clk_s, .in_vec(channel_in)
+    );
 
     // Watch the outputs for unknown states once the first reset has been applied
     bit  reset_seen = 1'b0;

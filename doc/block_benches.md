@@ -15,8 +15,8 @@ signoff sim signoff/ustov.toml power --corner tt --out build/work/power
 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
-| convert | whole channel | five DC levels from −90% to +90% FS, 54 µs each, each from its own reset | `step_uniformity` |
-| linearity | whole channel | 10, 50 and 90% FS, 72 µs each, each from its own reset | `inl_pct_fs`, the worst of five window positions, and `gain_error_pct` |
+| convert | whole channel | five DC levels from −90% to +90% FS, 53 µs each, each from its own reset | `step_uniformity` |
+| linearity | whole channel | 10, 50 and 90% FS, 69 µs each, each from its own reset | `inl_pct_fs`, the worst of five window positions, and `gain_error_pct` |
 | power | whole channel | mid-scale, reset released at 1 µs | `analog_power_uw`, vdda plus the iref pin |
 | sleep | whole channel | mid-scale, sleep asserted after ten samples | `sleep_current_na`, vdda plus the iref pin |
 | recovery | whole channel | +150% FS, −150% FS from 51 µs, +50% FS from 101 µs, then a +50% FS reference run from its own reset at 302 µs | `recovery_samples`, `overdrive_high_code`, `overdrive_low_code` |
@@ -53,3 +53,101 @@ Each figure below is the wall time of one run in the CI run of this landing (`.c
 | planted fault gm_drains_uncrossed, span | 7 µs | tt, ss, ff | | 70 (the check) | |
 
 The runs add up to about 16,400 s, so 8 cores need at least about 2,050 s; the longest runs (recovery, about 1,100 s) end the sign-off of signoff/ustov.toml. The whole-channel benches run at 2.5 to 3.0 CPU s a microsecond of circuit time with the extracted core, four buffers and rings near 10 MHz, against the plan's budget of 2, and the CI run misses the specification's aim of 30 minutes. Short runs read higher because the operating point and the first microseconds after reset weigh more in them.
+
+## Simulator settings
+
+The whole-channel decks run ngspice with its default tolerances (reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-14), trapezoidal integration and KLU. ngspice lowers the analog truncation tolerance from 7 to 1 whenever digital devices are present, and a run then takes about twice as long, so convert, linearity, recovery and wake set it back with `set xtrtol=7`. The sleep deck now does the same. Its figure stays put (2.9815 nA at 7 against 2.9826 nA at 1, from `signoff sim signoff/ustov.toml sleep --corner ff_1v98_85c` and a copy of its deck without the line, and 2.98 nA in the CI run), and the run takes 54 instead of 98 CPU s. The power deck keeps the tolerance at 1, because at 7 its averaged supply current reads 1.0% higher (39.550 against 39.181 µW, from `signoff sim signoff/ustov.toml power --corner tt` with the line and the deck as it stands).
+
+The settings were judged on a scratch copy of the channel, built from the deck that `signoff sim signoff/ustov.toml power --corner tt` writes (the same extracted core, cells and logic), at tt with +50% FS at the input and one thread for 21 µs. The scratch decks are not part of the project. Two cases were run for each setting:
+
+- Loop closed, reset released at 1 µs as in the benches, for the CPU time and the code sequence.
+- Loop open, with reset held so that the DAC keeps four cells on each side, for the phase that each ring accumulates from 3 to 20.5 µs. With the loop closed, the first code that differs changes the DAC current and every later phase, so only the open loop shows the error of the integration itself.
+
+The reference runs at reltol 1e-5, abstol 1e-13, vntol 1e-7 and xtrtol 1. A second reference at reltol 3e-6 agrees with it to 0.006 cycles on VCO_p and 0.009 cycles on VCO_n, so it is converged far below a quadrant. The rings run at 9.0 MHz (VCO_p) and 6.7 MHz (VCO_n) and accumulate 157.7 and 117.2 cycles over the 17.5 µs.
+
+| Setting | CPU s a µs, loop closed | Time points | Phase error VCO_p, VCO_n (cycles) | Codes against the present settings, loop closed |
+|---|---|---|---|---|
+| present (reltol 1e-3, xtrtol 7, tran 10n) | 2.97 | 15,361 | −1.19, −0.62 | equal |
+| tran step 50n | 2.65 | 15,361 | −1.19, −0.62 | equal, same time points |
+| xtrtol 14 | 2.55 | 11,790 | −0.53, −0.60 | differ from 6.5 µs |
+| reltol 3e-3 | 1.91 | 10,856 | +0.21, −0.88 | differ from 7.5 µs |
+| reltol 1e-4 | 7.30 (loop open) | 50,808 (loop open) | −0.58, −0.41 | not run |
+| vntol 1e-5 | 2.61 | 15,106 | −1.12, −0.25 | differ from 5.5 µs |
+| abstol 1e-10 | 2.73 | 15,013 | −0.86, −0.17 | differ from 10.5 µs |
+| bypass 1 | 1.98 | 15,092 | −7.68, −6.95 | differ from 5.5 µs |
+| method gear | 5.10 | 25,508 | not run | differ from 5.5 µs |
+| reference (reltol 1e-5) | 23.7 | 196,663 | 0 | differ from 4.5 µs |
+
+The CPU times carry about ±10% of spread from the load of the shared machine: the present settings and the 50 ns step give the same time points and waveforms, yet read 2.97 and 2.65.
+
+No setting is taken up. The present settings already leave each ring 0.6 to 1.2 cycles behind the reference over 17.5 µs, which is 2.5 to 5 quadrants, and each setting that changes the numerics moves at least one ring by 0.36 cycles or more against them. The code sequence cannot tell settings apart either, because the reference's own codes part from those of the present settings at 4.5 µs. reltol 3e-3 and device bypass save the most, about a third of the time, and bypass runs both rings about 4.5% slow. Gear integration takes more than twice the time points. The 50 ns step changes nothing.
+
+Note that the present settings run both rings slow, VCO_p by 0.76% and VCO_n by 0.53%, so the differential frequency that the loop reads is about 1.4% low at +50% FS. The faster ring loses more, so the error acts as a small compression of the VCO pair's gain. reltol 1e-4 halves the error at 2.8 times the CPU time, and only reltol 1e-5 removes it, at eight times. CI cannot afford either, so the benches keep the present settings and their figures carry this bias.
+
+In the present-settings run, `rusage all` splits the 61.6 s of transient analysis into device evaluation (45.8 s), matrix factoring (8.4 s), solving (2.4 s) and truncation-error control (1.6 s). The remaining 3.3 s, about 5%, covers the bridges and the Icarus side of d_cosim. The edges of clk_m are breakpoints, and ngspice restarts at a short first-order step after each one. With the loop open and clk_m held low, the run needs half the time points (7,730 against 14,995) and 21% less CPU time. The clocks' real edges are part of the bench, so they stay. A clk_m made from a 16 MHz sine through two kit inverters, which has real edges but no breakpoints, took 92.7 instead of 98.1 CPU s on the first 30 µs of the linearity deck at tt (scratch copies of the deck that `signoff sim signoff/ustov.toml linearity --corner tt` writes, 2026-12-25 09:50 UTC), about 5%, so it was not taken either.
+
+## Record lengths
+
+Each whole-channel run starts with reset asserted at its start and released 1 µs later. The logic takes its first sample after the release as a partial one and raises valid 16 samples later, so the first valid code is read 16.5 µs after the release and a run of L µs holds L − 17 valid codes. Each record below, except those of recovery, wake and span, is now the shortest that gives its figures what they use.
+
+| Bench | Old record | New record | Codes or time that set it |
+|---|---|---|---|
+| convert | 5 × 54 µs = 270 µs | 5 × 53 µs = 265 µs | 36 valid codes a level, 4 to settle and one 32-sample window |
+| linearity | 3 × 72 µs = 216 µs | 3 × 69 µs = 207 µs | 52 valid codes a level, 4 to settle and windows starting up to 16 samples later |
+| recovery | 388 µs | 388 µs | unchanged, 201 samples at +50% FS after the overdrive, then a reference run of 86 µs for 69 valid codes |
+| wake | 325 µs | 325 µs | unchanged, a reference run of 115 µs for 98 valid codes, 10 µs of sleep, then 200 µs after the wake |
+| power | 31 µs | 30 µs | reset released at 1 µs, then ten samples averaged from 20 µs, 2.5 µs after valid |
+| sleep | 30 µs | 29 µs | reset released at 1 µs, sleep ten samples later, then 10 µs averaged from 8 µs after sleep |
+| bias_start | 80 µs | 60 µs | end values from 45 to 50 µs after the release, more than twice the 20 µs limit, and the drift check 10 µs before them |
+| span | 7 µs | 7 µs | not changed |
+
+The levels of convert and linearity start at other VCO phases than before, because the rings run on through every reset, so figures near the window's quantization floor can move by a window step (1/272 of a code).
+
+The recovery and wake records stay as they were. Their shortest forms were run at ff_1v98_85c, where the averaged code at +50% FS wanders by about as much as the settling band. Recovery with 200 samples after the overdrive (twice the 100-sample limit) and a reference of 68 valid codes, and wake with a reference run of 85 µs (68 valid codes), both ended outside the band, so each bench gave no figure at all, and recovery lost its overdrive codes with it (failure notes "Recovery bench gave no figure with a 200-sample record" and "Wake bench gave no figure at ff with a shorter reference run").
+
+The loop model repeats these records, and it must take the new values of 53 µs a level for convert and 69 µs for linearity. The recovery timing (302 and 388 µs) and the wake timing (115, 125 and 325 µs) are unchanged. tests/test_record_lengths.py reads each deck's timing and checks that post.py accepts a record of that length and refuses one a microsecond shorter than its figures need.
+
+## Runs with the new records
+
+Each run below is one `signoff sim signoff/ustov.toml BENCH --corner CORNER` of the deck as it stands, timed with /usr/bin/time, against the same bench in the CI run. CPU seconds are user and system time of the whole command. The CI column gives that run's seconds a run.
+
+| Bench | Corner | Figure | CI run | New record | CPU s, CI run | CPU s, new |
+|---|---|---|---|---|---|---|
+| convert | tt | step_uniformity | 0.9895 | 0.9913 | 793 | 756 |
+| linearity (`--samples 0`) | tt | inl_pct_fs | 0.2742 | 0.2742 | 560 to 640 | 566 |
+| | | code_10pct | 2.1235 | 2.1235 | | |
+| | | code_50pct | 4.0022 | 4.0029 | | |
+| | | code_90pct | 5.8721 | 5.8691 | | |
+| | | gain_error_pct | −6.287 | −6.36 | | |
+| linearity (`--samples 0`) | ff_1v98_85c | inl_pct_fs | 0.344 | 0.4479 | 560 to 640 | 690 |
+| | | gain_error_pct | 7.151 | 7.243 | | |
+| wake, 295 µs record, since restored | tt | wake_us | 55.53 | 55.53 | 878 | 808 |
+| wake, 295 µs record, since restored | ff_1v98_85c | wake_us | 74.53 | no figure | 952 | 1,039 |
+| power | tt | analog_power_uw | 39.177 | 39.181 | 217 | 203 |
+| sleep | ff_1v98_85c | sleep_current_na | 2.98 | 2.9815 | 121 | 54 |
+| bias_start | ss_1v62_0c | bias_start_us | 9.81 | 9.8127 | 271 | 203 |
+
+The linearity levels now start at other VCO phases, so the 90% FS level moved by 0.0030 codes (0.064% FS, less than one window step of 1/272 of a code) and the 50% level by 0.0007 codes. The worst window position stayed at 0.2742% FS, and the gain error follows the 90% level. The step uniformity of convert moved by 0.0018 for the same reason.
+
+At ff_1v98_85c the linearity figure rose from 0.344 to 0.4479% FS, which leaves 0.052% FS to the limit. The worst window is now the last position (16 samples after the settled sample, 0.4479) and the first reads 0.4103, while the other three read 0.17 to 0.24. This is the window's quantization floor at the fast corner's K seen from other start phases, about one and a half window steps (one step is 0.069% FS of this corner's 5.36-code span), and not a change of the circuit. The CI run's 0.344 was one draw of the same floor, so the row's margin at ff should be taken as about 0.05% FS.
+
+Recovery was run only in its 200-sample form at ff_1v98_85c (1,052 CPU s, no figure), and wake only in its 295 µs form. Both decks are back as they were, so the CI run's figures stand for them. Convert was not run at ss_1v62_0c or ff_1v98_85c, linearity not at ss_1v62_0c nor with its mismatch samples, and span was not run.
+
+## Expected CI time
+
+The table scales each bench's seconds in the CI run by its new record, or by the measured run above where one exists.
+
+| Bench | Seconds in the CI run | Expected seconds |
+|---|---|---|
+| convert | 2,317 | 2,270 |
+| linearity | 6,535 | 6,260 |
+| recovery | 3,147 | 3,150 |
+| wake | 2,655 | 2,655 |
+| power | 217 | 200 |
+| sleep | 342 | 150 |
+| bias_start | 767 | 570 |
+| span | 172 | 170 |
+| the other benches, configurations and the fault | 227 | 230 |
+| total | 16,400 | 15,660 |
+
+The runs then need at least about 1,960 s on 8 cores, against about 2,050 s before, so CI still misses the specification's aim of 30 minutes. The longest single run is still recovery at about 1,100 s. The rest of the time can only come from the simulator, and no setting above speeds it up without moving the rings' phases.

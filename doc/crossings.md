@@ -18,7 +18,7 @@ runs them through mk/crossings.toml, which adds the five corners to the channel'
 
 ## Results
 
-Every figure comes from the run of `make -k -j 3 crossings` on 2026-12-25 between 06:08 and 06:32 UTC, on the blocks of this landing.
+Every figure comes from the run of `make -k -j 3 crossings` on 2026-12-25 between 06:08 and 06:32 UTC, with the earlier input pair (w=256 l=8).
 
 | Figure | Limit | ss_1v62_85c | ff_1v62_85c | ff_1v98_0c | ss_1v62_0c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|---|
@@ -29,6 +29,17 @@ Every figure comes from the run of `make -k -j 3 crossings` on 2026-12-25 betwee
 | span vco_span_mhz (MHz), drawn core | ≥ 2 | 5.826 | 7.377 | 5.634 | 5.332 | 5.205 |
 | vco_noise vco_noise_uvrms (µVrms) | ≤ 35 | 25.10 | 18.74 | 20.54 | 20.77 | 24.19 |
 
-Two rows miss at the fast, hot and low-supply crossing, both in the transconductor. The input device on the 0.1 V pin leaves saturation by 10.5 mV, and the fast corner's compressive cubic grows to −77.67 dBc (failure notes "Input pair leaves saturation at the fast corner" and "Transconductor cubic too large at the fast corner"). Neither is mended in this landing. Both cases are rows of signoff/ustov_crossings.toml, a configuration of its own with only gm_op and gm_transfer at tt and three of the crossings, which CI runs whole, and both stand in signoff/pending with these figures.
+Two rows missed at the fast, hot and low-supply crossing, both in the transconductor. The input device on the 0.1 V pin left saturation by 10.5 mV, and the fast corner's compressive cubic grew to −77.67 dBc (failure notes "Input pair leaves saturation at the fast corner" and "Transconductor cubic too large at the fast corner"). Both cases are rows of signoff/ustov_crossings.toml, a configuration of its own with only gm_op and gm_transfer at tt and three of the crossings, which CI runs whole.
 
 The span at ff_1v62_85c is 7.377 MHz, K +47.5% of the design point, near the +50% to which the loop model shows the loop converting and recovering. Every other block held at every crossing. The whole-channel benches were not run at the crossings.
+
+## After the pair change
+
+The input pair was then narrowed to W/L 16 (w=256 l=16), which closes the headroom at every crossing (Front end, section Attempts). Only the two transconductor rows were run again, with `signoff sim signoff/ustov_crossings.toml BENCH --corner CORNER`.
+
+| Figure | Limit | tt | ss_1v62_85c | ff_1v62_85c | ff_1v98_0c |
+|---|---|---|---|---|---|
+| gm_op headroom_min_v (V) | ≥ 0 | 0.0532 | 0.0573 | 0.0021 | 0.0463 |
+| gm_transfer gm_hd3_dbc (dBc) | ≤ −80 | −86.13 | −93.18 | **−78.07** | −83.34 |
+
+gm_hd3 still misses at ff_1v62_85c, and it stands in signoff/pending with this figure. Its attempts, and the analysis of why the transconductor alone cannot close it, are in "Transconductor cubic too large at the fast corner". The other rows of the first table, and the two crossings of the passives against the transistors, were not run again on the new pair.

@@ -85,7 +85,7 @@ where u is the differential input over 0.4 V, the sign is + for VCO_p, and cells
 
 K multiplies the whole control current, so it moves the mid-scale frequency as well as the input and DAC gains, and the fractional phases drift through the sample grid. In steady state the mean code is 4 + g·u / (1 + 2d), with g and d scaled by K, and the full-scale span is 10K / (1 + K) codes (5 at nominal). Every sweep starts by checking the long-run mean code against this line at four gains and inputs.
 
-The clocks and resets follow the channel fixture. A case is one run of the testbench in which reset falls at the start of every run of the bench's length (54 µs a level for convert, 72 µs for linearity, 302 µs for recovery, 115 µs for wake) and is released 1 µs later. The VCOs start from the start phases given to them and run freely through every reset, so every level of a bench starts at another phase, as on transistors. In start phase k (k = 0 … 39) VCO_p leads VCO_n by k/40 cycle, and the phase of VCO_n is drawn from a fixed seed (1730).
+The clocks and resets follow the channel fixture. A case is one run of the testbench in which reset falls at the start of every run of the bench's length (53 µs a level for convert, 69 µs for linearity, 302 µs for recovery, 115 µs for wake; the sweep recorded below ran with the earlier 54 and 72 µs) and is released 1 µs later. The VCOs start from the start phases given to them and run freely through every reset, so every level of a bench starts at another phase, as on transistors. In start phase k (k = 0 … 39) VCO_p leads VCO_n by k/40 cycle, and the phase of VCO_n is drawn from a fixed seed (1730).
 
 ## Running the sweep
 
@@ -133,3 +133,68 @@ The drawn core's span through the transconductor puts K at +10.5% (tt), −15.7%
 The CI run of this landing, after a later change to the bias mirror, read the span at +9.8%, −16.8% and +40.5% of the design point. The tenth steps were not run again about those points: tt's lies inside its window, ss_1v62_0c's 0.1% beyond it, and ff_1v98_85c's 2.7% above its window, where the 1% steps of the main sweep give at most 0.25% FS (5 MHz pole, +21% to +50%). At the three whole-bench points (K −16%, +10% and +37%) the function figure was at least 0.9914, recovery at most 36 samples, and the overdrive codes at least 7.4485 and at most 0.5809.
 
 The quantization floor misses its budget of 0.25% FS in the plan's end-point linearity table. It is 0.26% FS about nominal, 0.32% FS about the lowest corner's K, and 0.32% (2 MHz pole) to 0.36% FS (5 MHz pole) at its worst over the whole range, at K −13% and −31%. The quadrant readout took the floor from 0.63% FS to well under half of that, close to the per-sample model's 0.23%; what remains is set by the integer output code. With 0.32% FS at the slow corner the specification's 0.5% FS leaves 0.18% FS for nonlinearity and mismatch, against the 0.25% that their budgets take together, so the linearity row has less margin at ss_1v62_0c than the plan intended. Narrowing the corners' K spread (design note of the VCO, Open points) is the way to recover it.
+
+## Drawn ring in the model
+
+The ideal model gives both rings the same K, a free-running frequency of 8 MHz times K, an output duty cycle of one half and a tap 4/14 cycle behind the output. The drawn core differs in each of these, so the sweep can now set them per ring. Every default leaves the model as it was.
+
+| Option of loop_sweep.py | Plusargs of the testbench | Meaning |
+|---|---|---|
+| `--scale P N` | `+scale_p`, `+scale_n` | each ring's own share of K (1) |
+| `--offset P N` | `+offset_p_mhz`, `+offset_n_mhz` | each ring's free-running error in MHz at nominal K, multiplied by K like the rest of the ring (0) |
+| `--timing-p`, `--timing-n` | `+duty_p`, `+tap_lag_p`, `+tap_duty_p` and the same for n | duty cycle of ph, rise of qd after the rise of ph, and duty cycle of qd, in cycles (0.5, 4/14, 0.5) |
+| `--dac-scale` | `+dac_scale` | strength of a DAC cell against the input gain (1) |
+| `--pair-mismatch`, `--pair-offsets` | | a grid of K mismatch in % and free-running offset in MHz of ring p over ring n, split evenly |
+| `--mode floor`, `--mode recovery` | | only the linearity or the recovery bench over the K points and the pair grid |
+| `--workers` | | vvp runs at once (3), also `LOOP_SWEEP_WORKERS` in `make loop-sweep` |
+
+The ring model checks that its four events keep their order (ph rise, qd rise, ph fall, qd fall), because the quadrant decoder needs it. The check of the pair's edge count allows for the input and DAC terms that a scale mismatch lets into the sum. The model check at the start of every sweep always runs on a matched pair.
+
+### Timing of the drawn ring
+
+The drawn ring was measured with a scratch deck cut from the run folder of `signoff sim signoff/ustov_core.toml core_span --corner CORNER --out build/runs/core_CORNER` on 2026-12-25. It holds the extracted core, the bias, the four buffers and the flip-flop loads of the core_span bench, with both control currents at 4.8 µA ("mid") or at the bench's +FS and −FS currents ("FS"), runs 5 µs, and takes every crossing of half the supply after the first microsecond.
+
+| Corner, currents | Ring | f (MHz) | ph duty | qd lag | qd duty | raw output duty |
+|---|---|---|---|---|---|---|
+| tt, mid | p | 7.5331 | 0.4074 | 0.2735 | 0.4643 | 0.5122 |
+| tt, mid | n | 7.5301 | 0.4078 | 0.2734 | 0.4646 | 0.5120 |
+| tt, FS | p | 10.2637 | 0.4003 | 0.2716 | 0.4614 | 0.5070 |
+| tt, FS | n | 4.9784 | 0.4110 | 0.2737 | 0.4660 | 0.5187 |
+| ff_1v98_85c, mid | p | 7.7533 | 0.3192 | 0.2645 | 0.3966 | 0.5496 |
+| ff_1v98_85c, mid | n | 7.7494 | 0.3203 | 0.2643 | 0.3964 | 0.5490 |
+| ff_1v98_85c, FS | p | 10.9340 | 0.2597 | 0.2603 | 0.3536 | 0.5403 |
+| ff_1v98_85c, FS | n | 4.9966 | 0.3390 | 0.2675 | 0.3962 | 0.5649 |
+
+The two drawn rings differ by 3.0 kHz at tt and 3.9 kHz at ff_1v98_85c at mid code, which is small beside the pair mismatch that the samples show. The raw ring is nearly even, and the buffers shorten the high half of ph by 13.9 ns at tt and 29.7 ns at ff_1v98_85c (failure note "The output buffers make the ring's quadrants uneven"). The drawn ring also runs slower at mid code than the model's 8 MHz times K (8.84 MHz at tt, 10.94 MHz at ff_1v98_85c), and its DAC is stronger against the input gain: the measured code spans (4.686 codes at tt from the linearity bench's end levels, 5.377 at ff_1v98_85c from the recovery reference) with the vco_span figures of 5.489 and 7.026 MHz give d of 0.672 and 0.807 MHz a cell, 1.216 and 1.18 times the model's 0.5 K.
+
+### Drawn ring and pair mismatch
+
+Every run below is `python3 model/loop_sweep.py` with a 4 MHz ctl pole, 40 start phases from seed 1730 and one worker, started on 2026-12-25 between 08:35 and 08:48 UTC, with the log in build/study/. "tt timing" is `--timing-p 0.4074 0.2735 0.4643 --timing-n 0.4078 0.2734 0.4646`, "ff timing" is `--timing-p 0.3192 0.2645 0.3966 --timing-n 0.3203 0.2643 0.3964`. An offset of −1.19 MHz puts the tt rings at the drawn 7.53 MHz. At ff_1v98_85c an offset of −1.421 MHz puts them at 9.00 MHz, the nearest frequency to the drawn 7.75 MHz with the same quarter-cycle fraction (4f a whole number) at which ring p keeps running through the −150% FS overdrive. The drawn 7.75 MHz itself (offset −2.335 MHz) stops ring p in the linear model during the overdrive, so that run was dropped.
+
+| Case | Arguments beyond `--poles 4 --workers 1` | inl, worst (% FS) | floor, worst (% FS) |
+|---|---|---|---|
+| tt, drawn frequency and timing | `--mode floor --k 10.5 --offset -1.19 -1.19`, tt timing | 0.2450 | 0.2454 |
+| the same, pair offsets of ±0.05 to ±0.2 MHz | `--pair-offsets -0.2 -0.15 -0.1 -0.05 0.05 0.1 0.15 0.2` | 0.2450 | 0.2797 |
+| the same, K mismatch of ±3% and ±6% with offsets of 0 and ±0.1 MHz | `--pair-mismatch -6 -3 3 6 --pair-offsets -0.1 0 0.1` | 0.2454 | 0.2802 |
+| tt, drawn DAC strength, K mismatch 0 and 4%, offsets 0 to ±0.2 MHz | `--dac-scale 1.216 --pair-mismatch 0 4 --pair-offsets -0.2 -0.1 0 0.1 0.2` | 0.2732 | 0.3113 |
+
+| Case | Arguments beyond `--mode recovery --k 36.8 --poles 4 --workers 1` | recovery, worst (samples) | wander, worst (% of span) |
+|---|---|---|---|
+| ff timing alone | ff timing | 35 | 0.240 |
+| ff timing, 9.00 MHz | `--offset -1.969 -1.969`, ff timing (8.25 MHz, the same fraction) | 36 | 0.208 |
+| ff timing, 9.00 MHz, drawn DAC strength, pair offsets 0 and ±0.1 MHz | `--offset -1.421 -1.421 --dac-scale 1.18 --pair-offsets -0.1 0 0.1`, ff timing | 35 | 0.282 |
+
+The model does not reproduce either transistor figure. Under every ring-pair mismatch of the size that the samples show, with the drawn ring's frequency, timing and DAC strength, inl stays at or under 0.2737% FS and the floor under 0.32% FS, against 0.5923 and 0.5958% FS in samples 4 and 3. At ff_1v98_85c the settled average wanders by at most 0.28% of the span and recovers within 36 samples, against 0.8% and 201 samples on transistors. What raises the transistor figures lies outside what the model holds: the frequency dependence of the buffer delays (the model keeps the timing in cycles), DAC cell mismatch under DWA, and slow analog memory in the control path. The window's floor with ideal, equal rings is therefore not the whole cause of either miss.
+
+### Candidates for a lower floor
+
+Each candidate was built on a scratch copy of rtl/ and run with the same deck and arguments as the matching row above (tt: `--mode floor --k 10.5 --offset -1.19 -1.19 --dac-scale 1.216`, tt timing, the grid of K mismatch 0 and 4% and offsets 0 to ±0.2 MHz; ff: the last recovery row). The dither comes from a 15-bit LFSR (x^15 + x^14 + 1) in the sequence generator, stepped on clk_m, so that channels can share it. Each channel holds its low bit or bits at the count sample and adds them to the DCO word in quarter counts, ahead of the clamp, without storing them in the error register.
+
+| Candidate | inl at tt, worst (% FS) | floor at tt, worst (% FS) | recovery at ff (samples) | wander at ff (% of span) | Verdict |
+|---|---|---|---|---|---|
+| present logic | 0.2732 | 0.3113 | 35 | 0.282 | reference |
+| one-bit dither, 0 or 1 quarter (tt timing and frequency, no DAC scale, offsets only) | 0.2454 | 0.2454 | not run | not run | no change against 0.2450 and 0.2797 for the present logic in the same grid |
+| two-bit dither, 0 to 3 quarters | 0.2737 | 0.3505 | 36 | 0.358 | no gain, the floor and the wander rise |
+| even quadrants (duty 0.5, tap lag 0.25, tap duty 0.5 on both rings), present logic | 0.3113 | 0.3113 | not run | not run | no gain, and it would be a change to the buffers |
+
+The dither does not lower the worst case. The floor's worst windows come from the integer output code through the 32-sample triangular window, and a random pattern of the DCO's remainder reaches about the same window error, three standard deviations out over 40 start phases and 5 positions, as the locked patterns it breaks up. No candidate clearly lowers the worst case, so none was built into rtl/, and no transistor run was made for one.

@@ -10,4 +10,4 @@ The pfet_01v8_lvt input device (w=12 l=8) runs in moderate to strong inversion, 
 
 ## Fix
 
-The input pair is now w=256 l=8 with its wells on vdda. The wider pair lowers Vsg at ss_1v62_0c, and the body effect gives the fast corner back the Vsg it loses there (Input pair leaves saturation at the fast corner). With its pin at 0.7 V the slow corner's tail keeps 0.221 V across it against a Vdsat of 0.082 V, a margin of 0.138 V, and `headroom_min_v` reads 0.0638 V at ss_1v62_0c (`signoff sim signoff/ustov.toml gm_op --corner ss_1v62_0c`), where the DAC unit sink now sets it. The figures at every corner are in Transconductor operating point.
+The input pair was then made w=256 l=8 with its wells on vdda, and later w=256 l=16 (Transconductor operating point). The wider pair lowers Vsg at ss_1v62_0c, and the body effect gives the fast corner back the Vsg it loses there (Input pair leaves saturation at the fast corner). With the w=256 l=8 pair and its pin at 0.7 V the slow corner's tail kept 0.221 V across it against a Vdsat of 0.082 V, a margin of 0.138 V (0.103 V with l=16), and `headroom_min_v` reads 0.0638 V at ss_1v62_0c (`signoff sim signoff/ustov.toml gm_op --corner ss_1v62_0c`), where the DAC unit sink now sets it. The figures at every corner are in Transconductor operating point.
