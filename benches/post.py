@@ -280,12 +280,12 @@ def wake():
     release, times, codes = wake_release(table, waking)
     averages = measure.sliding_triangular_average(codes)
     if not ends_in_band(averages, reference, band):
-        recorded = (times[-1] - release) * 1e6
-        if recorded < UNSETTLED_RECORD_US:
-            raise MeasureError(f"wake: record ends outside the band {recorded:.1f} us after the release, "
-                               f"{UNSETTLED_RECORD_US:.0f} us needed to read it as unsettled")
+        past = (2 * times[-1] - times[-2] - release) * 1e6
+        if past < UNSETTLED_RECORD_US:
+            raise MeasureError(f"wake: record ends outside the band, one sample past it is {past:.1f} us after "
+                               f"the release, {UNSETTLED_RECORD_US:.0f} us needed to read it as unsettled")
         print("wake_settled = 0")
-        print(f"wake_us = {(2 * times[-1] - times[-2] - release) * 1e6:.2f}")
+        print(f"wake_us = {past:.2f}")
         return
     settled_at = measure.settle_index(averages, reference, band)
     print("wake_settled = 1")

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
 
-Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 06:36 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
+Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 10:51 UTC (the same figures as a run of the same benches and circuits at 10:01 UTC; a later change to the wake measurement's reading of unsettled records touches none of them), with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
 
 Severity: **high** breaks a specification row, **medium** eats a budget or hides a fault from a bench, **low** costs margin only.
 
@@ -20,7 +20,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The modulo-64 error read unsigned: −1 read as 63, so at −FS with K 20 to 30% high the loop slipped 64 counts and read near +FS.
      - high
      - The error is integrated in quarter counts in a register that saturates at −32 and +92 and never wraps, and the DCO word is that error clamped to 0 to 15.00 (C2).
-     - ``make test-rtl`` drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 33, 33 and 201 samples at tt, ss and ff, met.
+     - ``make test-rtl`` drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
    * - R2
      - Counting edges of the ORed eigen rates merged fm/2 and fm/4 pulses on adjacent cycles, so words 9..15 counted 7, 6 … 1.
      - high
@@ -30,7 +30,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - No tail headroom: with a pin at 0.7 V the input device's source leaves the tail too little Vsd at ss, 1.62 V and 0 C.
      - high
      - lvt input pair, standard-Vt tails. The pair's wells now sit on vdda rather than on their sources: the body effect raises \|Vt\| by about 0.25 V at ff with the pin low and only about 0.05 V at ss with the pin high, which closes both ends of the chain; no pair width did with the wells on the sources (doc/front_end.md). This departs from the plan's block table.
-     - gm_headroom row, CI run: 0.0532 V, 0.0638 V and 0.0354 V at tt, ss and ff, met. Function row at every corner: 0.9895, 0.9928 and 0.9825, met.
+     - gm_headroom row, CI run: 0.0532 V, 0.0638 V and 0.0384 V at tt, ss and ff, met, and 0.0021 V at the crossing ff_1v62_85c with the pair at w=256 l=16. Function row at every corner: 0.9852, 0.9907 and 0.9437, met.
    * - R4
      - The loop constants did not follow from the currents, and the stable K range was overstated; with the synchroniser skew, recovery passed 100 samples at +30% K.
      - high
@@ -50,17 +50,17 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - Sleep left iref and some nodes undefined.
      - high
      - iref sinks into the pin and comes from the bench's own supply; the buffer's first stage and one ring node are pulled to a rail in sleep; no lvt device in a gated supply path. R12 opens the iref path itself.
-     - Sleep row from a transient after reset, CI run: 2.74, 2.99 and 2.98 nA at tt, ss and ff, met.
+     - Sleep row from a transient after reset, CI run: 3.23, 3.36 and 3.62 nA at tt, ss and ff, met.
    * - R8
      - Noise sizing and wake conflict: large tails load vbp, and the bias current slews it slowly.
      - high
      - A wake boost pulls vbp down until a half tail unit out-draws one DAC unit, then stays off. The tails are now 5.5 units of w=100 l=20 a side (R25), so the boost is what keeps bias_start short; held off on a copy, bias_start reads 65.44 µs at ss.
-     - bias_start row, CI run: 9.64, 9.81 and 9.33 µs, met. Wake row: 55.53, 55.53 and 74.53 µs, met.
+     - bias_start row, CI run: 9.73, 9.88 and 12.91 µs, met. Wake row: 55.53, 55.53 and 188.53 µs, missed at ff on the idle pattern of the settled code (doc/failures/wake_wander_fast.md), listed in signoff/pending.
    * - R9
      - The power table missed the ring's PMOS-side starving references.
      - low
      - The pull-ups are now unstarved (R23), so those references are gone.
-     - Power row at tt, CI run, drawn core extracted: 39.18 µW, met.
+     - Power row at tt, CI run, drawn core extracted: 39.09 µW, met.
    * - R10
      - CI time was budgeted on the wrong bench and had no margin above 2 CPU s a µs.
      - medium
@@ -70,22 +70,22 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - An ideal loop with K 0.2% high and VCO_p leading by 0.75 cycle shows 0.59% FS at mid-scale, and a single start phase hides it.
      - high
      - Quadrant readout: each ring's output is counted on both edges by two Gray counters and its n4 tap is sampled as a level, so an edge changes exactly one sampled bit; the quarter-cycle fraction runs through the error register and the pseudo-DCO's accumulator. Linearity now takes the worst of five window positions a level.
-     - ``make test-rtl`` samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.274, 0.323 and 0.344 % FS, met; inl_mismatch missed in 2 of 8 samples, worst 0.5958% FS at sample 3, listed in signoff/pending.
+     - ``make test-rtl`` samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
    * - C2
      - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input.
      - high
      - The error register saturates instead of wrapping.
-     - Loop sweep, +150% FS for 250 µs at K +40% and +50%: lowest average 7.500. overdrive rows, CI run: +150% FS ends at 7.5, 6.993 and 7.5, −150% FS at 0.4853, 1.011 and 0, met.
+     - Loop sweep, +150% FS for 250 µs at K +40% and +50%: lowest average 7.500. overdrive rows, CI run: +150% FS ends at 7.5, 6.989 and 7.5, −150% FS at 0.5331, 0.989 and 0, met.
    * - C3
      - Wake and recovery rows passed with VCOs that never restart, since a stalled channel settles at mid-scale to its own final value.
      - medium
      - Both benches end at +50% FS and judge settling against a separate run from reset at that level; valid drops when either ring's count stands still for a whole sample (R21); wake fails when its settled run sits near mid-scale.
-     - ``make test-rtl`` with each ring stalled and both: valid drops, passes. post.py tests of the stalled and stuck-at-mid records: pass.
+     - ``make test-rtl`` with each ring stalled and both: valid drops, passes. post.py tests of the stalled and stuck-at-mid records: pass. A record that ends outside the band now reads one sample past its end, a figure beyond the limit, and only when the record is at least twice the limit long, so the bench's other figures stay judged.
    * - R11
      - VCO control-path 1/f noise capped SNDR near 61.5 dB: the first cut's diodes alone gave 117 µVrms at tt.
      - high
      - Unstarved pull-ups, and the diode and starving devices as native NMOS units (nfet_05v0_nvt w=1.114 l=20), strongly inverted at ctl, so their 1/f noise is set by length. An lvt path would have needed about 14 pF on ctl and a 0.75 MHz pole. This departs from the plan's block table (nfet_01v8_lvt diode) and from the specification's wording "on the kit's 1.8 V devices" for the first channel; the device is the kit's, run inside its ratings at 1.8 V.
-     - vco_noise project row (at most 35 µVrms), CI run: 23.34, 26.95 and 18.65 µVrms, met, with each group printed. The model, which takes it into sndr, is not built.
+     - vco_noise project row (at most 35 µVrms), CI run: 23.46, 27.02 and 18.80 µVrms, met, with each group printed. The model, which takes it into sndr, is not built.
    * - R12
      - Sleep left the reference current flowing into the iref pin (2,004 nA at ff).
      - high
@@ -95,16 +95,16 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The noise row was read at the one code where bias noise cancels.
      - medium
      - The noise bench takes the worst of codes 4, 6 and 8. The bench's own reference source is left out of the row; the iref requirement it implies (at most 27 pA rms from 0.5 to 500 Hz on 1 µA) is in doc/front_end.md.
-     - input_noise row, CI run: 25.04, 28.64 and 21.33 µVrms, met.
+     - input_noise row, CI run: 25.17, 28.71 and 21.48 µVrms, met.
    * - R14
      - The same deck gave two different figures, because the logic's reset reached the analog side at time 0 in one run only.
      - high
      - rst_n is high for 20 ns and then low, and every whole-channel bench fails unless four cells sit on each side at the end of the first reset.
-     - tests/test_post.py checks the reset-state guard; the convert bench run twice at tt gave identical figures (0.9895 in the CI run and 0.9895 in a separate ``signoff sim signoff/ustov.toml convert --corner tt`` started at 06:24 UTC).
+     - tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
    * - R15
      - The gm headroom could not be closed at the tails.
      - high
-     - Wider pair (w=256 l=8) with its wells on vdda (R3), long tails kept.
+     - Wider pair with its wells on vdda (R3), now w=256 l=16 for the fast, hot, low-supply crossing; long tails kept.
      - gm_headroom row: see R3.
    * - R16
      - One small PMOS-side reference a ring gave about 4% K mismatch.
@@ -140,7 +140,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - Twelve times the diode width opens the bottom of the headroom chain.
      - medium
      - The native diode's total width (7.8 µm) is set by the ctl window: 0.463 to 0.524 V at mid-scale over the three corners.
-     - gm_headroom: see R3. DAC cascode and sink margins in gm_op, CI run: at least 0.035 V at ff (doc/front_end.md).
+     - gm_headroom: see R3. DAC cascode and sink margins in gm_op, CI run: at least 0.038 V at ff (doc/gm_operating_point.md).
    * - R23
      - The noise area budget covered only the diode.
      - high
@@ -155,7 +155,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The transconductor was strongly cubic at ss, and no row saw it before the model existed.
      - high
      - 5.5 tail units a side for the same signal current, with a fixed sink of 1.5 units on each control node, so the pair's signal is a smaller fraction of its tail; the tails keep their Vsd over ±90% FS (3.3 nA of sag at ss).
-     - gm_hd3 project row (at most −80 dBc), CI run: -86.29, -91.39 and -80.76 dBc, met. ``make transfer``: end-point deviation of the level means 0.479, 0.315 and 0.538% FS and HD3 −67.9, −73.8 and −68.2 dBc at tt, ss and ff, over the budgets of 0.25% FS and −76 dBc; the record is limited by the window floor (doc/transfer.md).
+     - gm_hd3 project row (at most −80 dBc), CI run: −86.13, −82.23 and −80.67 dBc, met; at the crossing ff_1v62_85c −78.07 dBc, out of reach in the transconductor after three recorded attempts (doc/failures/gm_cubic_hot_fast.md), listed in signoff/pending. ``make transfer``: end-point deviation of the level means 0.479, 0.315 and 0.538% FS and HD3 −67.9, −73.8 and −68.2 dBc at tt, ss and ff, over the budgets of 0.25% FS and −76 dBc; the record is limited by the window floor (doc/transfer.md).
    * - R26
      - The plan said the loop suppresses the VCOs' nonlinearity.
      - medium
@@ -180,9 +180,9 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - CI time was not budgeted for what the remaining work adds.
      - medium
      - Each bench's circuit time, CPU seconds and corners are tabled from the CI run.
-     - doc/block_benches.md, section CI time: CI wall time 2,450 s on 8 cores, over the specification's aim of 30 minutes, because the whole-channel benches run at 2.5 to 3.0 CPU s a µs against the plan's 2 (missed, recorded).
+     - doc/block_benches.md, sections CI time, Simulator settings and Record lengths: CI wall time about 50 minutes on 8 cores in the CI run, over the specification's aim of 30 minutes, because the whole-channel benches run at 3.2 to 3.7 CPU s a µs against the plan's 2 and no simulator setting helps without moving the rings' phases (missed, recorded).
    * - R31
      - A crossing kept as a row would run every locked row at that corner.
      - medium
-     - The crossings run from their own configuration (mk/crossings.toml) with only the short block benches, outside CI.
-     - ``make crossings``: doc/crossings.md.
+     - The crossings run from mk/crossings.toml outside CI, and the crossing rows from signoff/ustov_crossings.toml, which holds only gm_op and gm_transfer, in CI.
+     - ``make crossings``: doc/crossings.md. CI run: gm_headroom met at every crossing, gm_hd3 missed at ff_1v62_85c (see R25).

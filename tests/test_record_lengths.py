@@ -64,11 +64,11 @@ def test_levels_are_as_long_as_their_windows_need(tmp_path, bench, levels, neede
 
 # Recovery
 
-def recovery_record(path, timing, reference_us):
+def recovery_record(path, timing, reference_us, end_code=5):
     high = timing["tswitch_low"] - 1
     low = timing["tswitch_end"] - timing["tswitch_low"]
     end = timing["trun2"] - timing["tswitch_end"]
-    overdrive = Run([8] * high + [0] * low + [5] * end, [0.6] * high + [-0.6] * low + [0.2] * end,
+    overdrive = Run([8] * high + [0] * low + [end_code] * end, [0.6] * high + [-0.6] * low + [0.2] * end,
                     valid_from=VALID_AFTER)
     write_record(path, [overdrive, Run([5] * (reference_us - 1), 0.2, valid_from=VALID_AFTER)])
 
@@ -94,9 +94,9 @@ def test_recovery_record_holds_twice_the_limit_and_a_full_reference(tmp_path):
 
 # Wake
 
-def wake_record(path, timing, reference_us):
+def wake_record(path, timing, reference_us, end_code=5):
     asleep = timing["twake"] - timing["trun2"]
-    waking = Run([4] * (asleep + VALID_AFTER) + [5] * (timing["stop"] - timing["twake"] - VALID_AFTER - 1), 0.2,
+    waking = Run([4] * (asleep + VALID_AFTER) + [end_code] * (timing["stop"] - timing["twake"] - VALID_AFTER - 1), 0.2,
                  valid_from=asleep + VALID_AFTER)
     # write_record spends one sample on each reset, so the waking run's reset sample sits at reference_us
     sleep = ((reference_us + 0.05) * 1e-6, (reference_us + asleep + 0.05) * 1e-6)
@@ -118,6 +118,21 @@ def test_wake_record_holds_twice_the_limit_and_a_full_reference(tmp_path):
     wake_record(tmp_path / "wake.txt", timing, 68 + VALID_AFTER)
     status, _, error = run_post("wake", tmp_path)
     assert status != 0 and "reference" in error and "68 needed" in error
+
+
+def test_unsettled_records_of_the_decks_read_past_twice_the_limit(tmp_path):
+    print("checking that the decks' records read as unsettled rather than failing")
+    timing = deck_timing("recovery")
+    recovery_record(tmp_path / "recovery.txt", timing, timing["stop"] - timing["trun2"], end_code=4)
+    status, figures, error = run_post("recovery", tmp_path)
+    assert status == 0, error
+    assert figures["recovery_settled"] == 0 and figures["recovery_samples"] > 2 * RECOVERY_LIMIT_SAMPLES
+
+    timing = deck_timing("wake")
+    wake_record(tmp_path / "wake.txt", timing, timing["trun2"], end_code=4)
+    status, figures, error = run_post("wake", tmp_path)
+    assert status == 0, error
+    assert figures["wake_settled"] == 0 and figures["wake_us"] > 2 * WAKE_LIMIT_US
 
 
 def test_a_deck_off_the_sample_grid_is_refused(tmp_path):

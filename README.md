@@ -19,29 +19,30 @@ Every analog block is hand-written transistors on the kit, and the loop logic is
 
 ## Results
 
-Figures from the CI run of this landing: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 06:36 UTC, which runs `signoff run` whole on signoff/ustov.toml and signoff/ustov_core.toml. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
+Figures from two CI runs of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 10:01 and 10:51 UTC, each running `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. They differed only in the pending list and gave identical figures, and the second was green. The one later change, to how the wake measurement reads a record that ends outside its band, touches no figure of those runs. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
 
 | Row | Figure | tt | ss | ff | Limit | Netlist | State |
 |---|---|---|---|---|---|---|---|
-| function_tt, function | step uniformity of the averaged code | 0.9895 | 0.9928 | 0.9825 | ≥ 0.5 | extracted | met |
-| analog_power | analog power, vdda and the iref pin (µW) | 39.18 | — | — | ≤ 40, tt only | extracted | met |
-| sleep_current | current in sleep, vdda and the iref pin (nA) | 2.74 | 2.99 | 2.98 | ≤ 200 | extracted | met |
-| inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.274 | 0.323 | 0.344 | ≤ 0.5 | extracted | met |
-| inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.5958 (sample 3) | — | — | ≤ 0.5 | extracted | missed in 2 of 8 samples, pending |
-| gain_error | gain error before trim (%) | -6.287 | -20.62 | 7.151 | not bound | extracted | recorded |
-| vco_span | open-loop VCO span over the input range (MHz) | 5.489 | 4.158 | 7.026 | ≥ 2 | extracted | met |
-| input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.04 | 28.64 | 21.33 | ≤ 30 | schematic | met |
-| overload_recovery | samples to settle at +50% FS after ±150% FS | 33 | 33 | 201 | ≤ 100 | extracted | missed at ff, pending |
-| wake | sleep release to settled code at +50% FS (µs) | 55.53 | 55.53 | 74.53 | ≤ 100 | extracted | met |
-| overdrive_high (project) | averaged code at the end of +150% FS | 7.5 | 6.993 | 7.5 | ≥ 6 | extracted | met |
-| overdrive_low (project) | averaged code at the end of −150% FS | 0.4853 | 1.011 | 0 | ≤ 2 | extracted | met |
-| bias_start (project) | bias lines inside 5 mV after sleep release (µs) | 9.64 | 9.81 | 9.33 | ≤ 20 | schematic | met |
-| gm_headroom (project) | smallest Vds beyond Vdsat in the gm and DAC stack, pins 0.1 to 0.7 V (V) | 0.0532 | 0.0638 | 0.0354 | ≥ 0 | schematic | met |
-| gm_hd3 (project) | transconductor HD3 at −6 dBFS from a cubic fit (dBc) | -86.29 | -91.39 | -80.76 | ≤ −80 | schematic | met |
-| vco_noise (project) | VCO control-path noise, input-referred (µVrms) | 23.34 | 26.95 | 18.65 | ≤ 35 | schematic | met |
+| function_tt, function | step uniformity of the averaged code | 0.9852 | 0.9907 | 0.9437 | ≥ 0.5 | extracted | met |
+| analog_power | analog power, vdda and the iref pin (µW) | 39.09 | — | — | ≤ 40, tt only | extracted | met |
+| sleep_current | current in sleep, vdda and the iref pin (nA) | 3.23 | 3.36 | 3.62 | ≤ 200 | extracted | met |
+| inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.2781 | 0.2791 | 0.3478 | ≤ 0.5 | extracted | met |
+| inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.4810 (sample 2) | — | — | ≤ 0.5 | extracted | met, 0.019 of margin |
+| gain_error | gain error before trim (%) | −7.371 | −21.01 | 6.048 | not bound | extracted | recorded |
+| vco_span | open-loop VCO span over the input range (MHz) | 5.409 | 4.142 | 6.593 | ≥ 2 | extracted | met |
+| input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.17 | 28.71 | 21.48 | ≤ 30 | schematic | met |
+| overload_recovery | samples to settle at +50% FS after ±150% FS | 201 | 33 | 183 | ≤ 100 | extracted | missed at tt and ff, pending |
+| wake | sleep release to settled code at +50% FS (µs) | 55.53 | 55.53 | 188.53 | ≤ 100 | extracted | missed at ff, pending |
+| overdrive_high (project) | averaged code at the end of +150% FS | 7.5 | 6.989 | 7.5 | ≥ 6 | extracted | met |
+| overdrive_low (project) | averaged code at the end of −150% FS | 0.5331 | 0.989 | 0 | ≤ 2 | extracted | met |
+| bias_start (project) | bias lines inside 5 mV after sleep release (µs) | 9.73 | 9.88 | 12.91 | ≤ 20 | schematic | met |
+| gm_headroom (project) | smallest Vds beyond Vdsat in the gm and DAC stack, pins 0.1 to 0.7 V (V) | 0.0532 | 0.0638 | 0.0384 | ≥ 0 | schematic | met |
+| gm_hd3 (project) | transconductor HD3 at −6 dBFS from a cubic fit (dBc) | −86.13 | −82.23 | −80.67 | ≤ −80 | schematic | met |
+| vco_noise (project) | VCO control-path noise, input-referred (µVrms) | 23.46 | 27.02 | 18.80 | ≤ 35 | schematic | met |
 | core_span | span of the drawn core alone (MHz) | 5.237 | 4.536 | 5.851 | ≥ 2 | extracted | met |
 | core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
-| gm_hd3, gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | the same two rows at tt and three crossings | −86.29 dBc, 0.0532 V | — | worst −77.67 dBc and −0.0105 V at ff_1v62_85c | ≤ −80, ≥ 0 | schematic | missed at ff_1v62_85c, pending |
+| gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
+| gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
 | sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
 
@@ -49,12 +50,12 @@ The drawn core passes Magic's and the kit's KLayout DRC with no error and matche
 
 What the figures say, and where the channel departs from the plan:
 
-- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, so inl keeps less margin at ss and ff than the plan intended (doc/loop_model.md).
+- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch now holds in all eight samples, with 0.019% FS of margin in sample 2, and its figures move by a window step whenever the VCOs start at other phases.
+- overload_recovery misses at tt and ff, and wake at ff, on one cause: at +50% FS the mean code sits just off a simple fraction (5 1/7 at tt, 5 1/3 at ff), the code pattern drifts through it over about a hundred samples, and the 32-sample triangular average swings past the 0.5% band with or without an overdrive or a sleep (doc/failures/recovery_wander_fast.md, doc/failures/wake_wander_fast.md). Four attempts on that idle pattern are recorded there, the last a dither in the logic run on transistors, which widened the swing. A finer readout is the known way out, and its buffers would cost more power than the limit leaves.
 - The corners' K on the drawn core runs from −17% (ss) to +41% (ff) of the design point, wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K (doc/vco.md).
 - The VCO's control diode and starving devices are the kit's native NMOS (nfet_05v0_nvt), not the 1.8 V lvt device of the plan, because no lvt control path met the control-path noise budget with a usable ctl pole (doc/failures/vco_lvt_control_noise.md). The specification asks for the first channel on the kit's 1.8 V devices, so this choice is stated here plainly: the native device is a 5 V device of the same kit, run at 1.8 V inside its ratings.
-- The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff (doc/front_end.md).
-- overload_recovery misses at ff: after the switch to +50% FS the averaged code wanders up to 0.8% of the span about its reference, past the 0.5% band, so the bench counts to the end of its record (doc/failures/recovery_wander_fast.md). inl_mismatch misses in two of its eight samples (doc/failures/inl_mismatch_floor.md). At the crossings, the transconductor's headroom and HD3 miss at ff, 1.62 V and 85 °C (doc/crossings.md). All four stand in signoff/pending with their figures.
-- Analog power keeps 0.82 µW of margin at tt. The transconductor runs 5.5 tail units a side for its cubic term, and the bias mirror's PMOS branch was cut to two DAC units to make room (doc/failures/power_extracted_core.md).
+- The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff. The pair is now w=256 l=16, which closes the headroom at the fast, hot, low-supply crossing. Its HD3 there (−78.07 dBc) stays over the project's −80 dBc after three attempts: the cubic comes from the low-pin input device near saturation, which no pair size, sink or device type of this kit moves far enough within the power limit (doc/failures/gm_cubic_hot_fast.md).
+- Analog power keeps 0.91 µW of margin at tt. The transconductor runs 5.5 tail units a side for its cubic term, and the bias mirror's PMOS branch was cut to two DAC units to make room (doc/failures/power_extracted_core.md).
 
 ## Set-up and the two commands
 
@@ -96,4 +97,4 @@ Other targets, each recorded rather than run in CI:
 
 ## Speed and CI time
 
-The CI run above took 2,450 s of wall time on 8 cores, tests and the three sign-offs together, which misses the specification's aim of 30 minutes (1,800 s). Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The convert bench ran 2.94 CPU s a microsecond of circuit time at tt in that run, which misses the plan's budget of 2: the extracted core, the four buffers and rings near 10 MHz at mid-scale all add events. Cutting the records further would cut what the figures need, so the time is recorded and not traded against them.
+The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.

@@ -35,24 +35,23 @@ Two record benches run outside CI, because their circuit time is too long for it
 
 ## CI time
 
-Each figure below is the wall time of one run in the CI run of this landing (`.ci/run` on a clean clone, started 2026-12-25 at 06:36 UTC, 2,450 s in all on 8 cores), from its deck's start to its last output. Every run is one ngspice thread and signoff ran 8 at a time on 8 cores, so the wall time of a run is close to its CPU time; the first two minutes shared the machine with the last minutes of `make transfer` and of a second convert run.
+Each figure below is the wall time of one run in a clean-clone CI run of this design (`.ci/run`, started 2026-12-25 at 10:01 UTC, 2,968 s in all on 8 cores), from its deck's start to its last output. A second run at 10:51 UTC on the same benches and circuits, which differed only in the pending list, gave identical figures in 3,548 s, because two scratch simulations shared the machine with it for about half an hour. Every run is one ngspice thread and signoff ran 8 at a time on 8 cores with nothing else on the machine, so the wall time of a run is close to its CPU time.
 
 | Bench | Circuit time | Runs | Seconds a run | Seconds in all | CPU s a µs |
 |---|---|---|---|---|---|
-| convert | 270 µs | tt, ss, ff | 793, 735, 788 | 2,317 | 2.7 to 2.9 |
-| linearity | 216 µs | tt, ss, ff and 8 mismatch samples at tt | 560 to 640 | 6,535 | 2.6 to 3.0 |
-| recovery | 388 µs | tt, ss, ff | 1,044, 996, 1,107 | 3,147 | 2.6 to 2.9 |
-| wake | 325 µs | tt, ss, ff | 878, 825, 952 | 2,655 | 2.5 to 2.9 |
-| power | 31 µs | tt | 217 | 217 | 7.0 |
-| sleep | 30 µs | tt, ss, ff | 112, 109, 121 | 342 | 3.6 to 4.0 |
-| bias_start | 80 µs | tt, ss, ff | 272, 271, 223 | 767 | 2.8 to 3.4 |
-| span | 7 µs | tt, ss, ff | 58, 57, 58 | 172 | 8.2 |
-| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff | 1 to 10 | 60 | |
-| core_span (core configuration) | 7 µs | tt, ss, ff | 14 to 16 | 46 | |
-| gm_op, gm_transfer (crossings configuration) | operating point and DC sweep | tt and three crossings | 1 to 12 | 51 | |
-| planted fault gm_drains_uncrossed, span | 7 µs | tt, ss, ff | | 70 (the check) | |
+| convert | 265 µs | tt, ss, ff | 911, 842, 882 | 2,635 | 3.2 to 3.4 |
+| linearity | 207 µs | tt, ss, ff and 8 mismatch samples at tt | 665 to 776 | 7,989 | 3.2 to 3.7 |
+| recovery | 388 µs | tt, ss, ff | 1,357, 1,303, 1,386 | 4,046 | 3.4 to 3.6 |
+| wake | 325 µs | tt, ss, ff | 1,179, 1,070, 1,107 | 3,356 | 3.3 to 3.6 |
+| power | 30 µs | tt | 209 | 209 | 7.0 |
+| sleep | 29 µs | tt, ss, ff | 49, 46, 48 | 143 | 1.6 to 1.7 |
+| bias_start | 60 µs | tt, ss, ff | 199, 204, 198 | 601 | 3.3 to 3.4 |
+| span | 7 µs | tt, ss, ff | 108, 95, 106 | 309 | 13.6 to 15.4 |
+| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff, and gm_op and gm_transfer at three crossings | 1 to 12 | 133 | |
+| core_span (core configuration) | 7 µs | tt, ss, ff | 18, 15, 16 | 49 | |
+| planted fault gm_drains_uncrossed, span | 7 µs | tt, ss, ff | | 90 (the check) | |
 
-The runs add up to about 16,400 s, so 8 cores need at least about 2,050 s; the longest runs (recovery, about 1,100 s) end the sign-off of signoff/ustov.toml. The whole-channel benches run at 2.5 to 3.0 CPU s a microsecond of circuit time with the extracted core, four buffers and rings near 10 MHz, against the plan's budget of 2, and the CI run misses the specification's aim of 30 minutes. Short runs read higher because the operating point and the first microseconds after reset weigh more in them.
+The runs add up to about 19,500 s, so 8 cores need at least about 2,440 s, and the sign-off of signoff/ustov.toml took 2,822 s. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest, start only after the eight mismatch samples of linearity, and their last run ends the sign-off about 380 s after the other cores fall idle. The whole-channel benches ran at 3.2 to 3.7 CPU s a microsecond in this run against 2.5 to 3.0 in the run of 06:36 UTC on nearly the same circuit (input pair w=256 l=8, records of 216, 270, 388 and 325 µs, 2,450 s in all), and against the plan's budget of 2. The cut records save about 4% of the CPU time, which the slower runs more than took back, so the CI run misses the specification's aim of 30 minutes by a wide margin.
 
 ## Simulator settings
 
@@ -132,22 +131,3 @@ The linearity levels now start at other VCO phases, so the 90% FS level moved by
 At ff_1v98_85c the linearity figure rose from 0.344 to 0.4479% FS, which leaves 0.052% FS to the limit. The worst window is now the last position (16 samples after the settled sample, 0.4479) and the first reads 0.4103, while the other three read 0.17 to 0.24. This is the window's quantization floor at the fast corner's K seen from other start phases, about one and a half window steps (one step is 0.069% FS of this corner's 5.36-code span), and not a change of the circuit. The CI run's 0.344 was one draw of the same floor, so the row's margin at ff should be taken as about 0.05% FS.
 
 Recovery was run only in its 200-sample form at ff_1v98_85c (1,052 CPU s, no figure), and wake only in its 295 µs form. Both decks are back as they were, so the CI run's figures stand for them. Convert was not run at ss_1v62_0c or ff_1v98_85c, linearity not at ss_1v62_0c nor with its mismatch samples, and span was not run.
-
-## Expected CI time
-
-The table scales each bench's seconds in the CI run by its new record, or by the measured run above where one exists.
-
-| Bench | Seconds in the CI run | Expected seconds |
-|---|---|---|
-| convert | 2,317 | 2,270 |
-| linearity | 6,535 | 6,260 |
-| recovery | 3,147 | 3,150 |
-| wake | 2,655 | 2,655 |
-| power | 217 | 200 |
-| sleep | 342 | 150 |
-| bias_start | 767 | 570 |
-| span | 172 | 170 |
-| the other benches, configurations and the fault | 227 | 230 |
-| total | 16,400 | 15,660 |
-
-The runs then need at least about 1,960 s on 8 cores, against about 2,050 s before, so CI still misses the specification's aim of 30 minutes. The longest single run is still recovery at about 1,100 s. The rest of the time can only come from the simulator, and no setting above speeds it up without moving the rings' phases.

@@ -10,7 +10,7 @@ runs the three corners through mk/transfer.toml and writes build/transfer/CORNER
 
 ## Results
 
-One run of `make -j3 transfer`, started 2026-12-25 at 05:58 UTC and finished at 06:37 UTC, on the blocks of this landing.
+One run of `make -j3 transfer`, started 2026-12-25 at 05:58 UTC and finished at 06:37 UTC, with the input pair at w=256 l=8. It was not run again after the pair went to w=256 l=16, which moved gm_hd3 from −91.39 to −82.23 dBc at ss_1v62_0c and by less than 0.2 dB at tt and ff_1v98_85c (Front end, section Attempts).
 
 | Level (% FS) | tt | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|

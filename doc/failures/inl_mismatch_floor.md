@@ -35,3 +35,7 @@ Verdict: dropped. A random remainder reaches about the same worst window as a lo
 ## Why the row is out of reach for now
 
 Every attempt left the floor of the quadrant readout where it was, and the model, which holds that floor, stays under 0.32% FS where the transistors read 0.59% FS. The one change that lowers the floor itself is a finer phase readout, and that costs buffers. An octant readout needs two more tapped and buffered ring nodes a ring, four buffers more, and each buffer draws about 0.5 µA from vdda (the plan's power budget gives 2 µA to four), so about 3.6 µW more against the 0.82 µW that analog power leaves at tt. The row therefore stays in signoff/pending with its best figure, and the transistor effect that doubles the model's floor is still to be found (the recovery note's analysis shows the same factor at ff_1v98_85c).
+
+## Met in the CI run after the pair and record changes
+
+The clean-clone CI run of 2026-12-25 at 10:01 UTC, with the input pair at w=256 l=16 and linearity levels of 69 µs, read 0.1600, 0.4810, 0.1998, 0.2002, 0.3945, 0.2386, 0.1587 and 0.4781% FS in samples 1 to 8, so the row holds with 0.019% FS of margin and its pending row was removed. Neither change lowers the floor. Both move the phases at which the rings start each level, and the worst windows then fall elsewhere (sample 3 read 0.5958% FS before and 0.1998% FS now). The row can therefore miss again after any change that moves those phases, and a lower floor remains the only lasting fix.

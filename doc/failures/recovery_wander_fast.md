@@ -39,3 +39,17 @@ What: a scratch copy of the recovery deck at ff_1v98_85c (cut from the run folde
 Figure: over 283 valid samples the sliding 32-sample average ran from 5.3088 to 5.3824 about a mean of 5.3437, with the same slow drift over 60 to 100 samples as after the overdrive. The band of the recovery row about that mean runs from 5.317 to 5.371, so the run leaves it on both sides with no overdrive at all. Averaged over the same windows, vbp, vbn, vbnc, nref and the sink gate kg moved by at most 0.05 mV and did not follow the code (correlation under 0.25), while ctlp and ctln followed it exactly (correlation 0.98, about 1.1 mV) as the DAC cells move between them.
 
 Verdict: the overdrive leaves no memory and no bias line drifts. The miss is the loop's own idle pattern at this operating point: the mean code sits 0.0104 above 5 1/3, so the pattern 5, 5, 6 gains one code about every 96 samples, and a 32-sample triangular window cannot average out a beat that slow. Its size on transistors is about 2.4 times the model's, and the reason is not found. With three recorded attempts and this analysis the row stays in signoff/pending with 201 samples. Dodging this one input by retuning K would only move the idle pattern to another level, so it was not tried.
+
+## Missed at tt as well after the pair change
+
+In the clean-clone CI run of 2026-12-25 at 10:01 UTC, with the input pair at w=256 l=16, recovery read 201 samples at tt, 33 at ss_1v62_0c and 183 at ff_1v98_85c. The tt reference settled at 5.1474, 0.0045 above 5 1/7, where the code pattern of period seven drifts as slowly as the one near 5 1/3 at ff. The same cause also made the wake row miss at ff_1v98_85c (Wake misses at the fast corner on the idle pattern of the settled code).
+
+## Attempt 4: dither on transistors
+
+What: the one-bit dither of Attempt 3, built into a scratch copy of the logic (a 15-bit LFSR stepped on clk_m, one bit held at each count sample and added to the DCO word in quarter counts ahead of the clamp), with `signoff sim signoff/ustov.toml recovery --corner ff_1v98_85c` and the same for wake, started 2026-12-25 at 10:52 UTC.
+
+Why: the model does not reproduce the transistors' wander, so its verdict on dither needed checking on the circuit.
+
+Figure: recovery read 161 samples (183 without dither), but the settled average now ran from 0.066 below to 0.026 above its reference of 5.3381, against 0.035 below and 0.038 above without it. The wake run never came back into its band (its last window 0.059 above a band of 0.026).
+
+Verdict: the dither widens the swing on transistors as it did in the model, and nothing was built into the logic.

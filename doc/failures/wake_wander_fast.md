@@ -10,4 +10,6 @@ The same idle pattern as in the recovery bench at this corner (Recovery never se
 
 ## Fix
 
-None. The attempts on the idle pattern (the drawn ring's timing and a mismatched pair in the loop model, dither in the pseudo-DCO, the steady-state run at ff_1v98_85c) are recorded in the recovery note and apply to this row unchanged, because the miss lies in the settled run and not in the wake. No attempt was made on the wake itself. The row stands in signoff/pending with this figure.
+None. The attempts on the idle pattern (the drawn ring's timing and a mismatched pair in the loop model, dither in the pseudo-DCO, the steady-state run at ff_1v98_85c) are recorded in the recovery note and apply to this row unchanged, because the miss lies in the settled run and not in the wake. The only attempt run on the wake bench itself is the dither below. The row stands in signoff/pending with this figure.
+
+The one-bit dither tried on transistors for the recovery row (recovery note, Attempt 4) made the wake run at ff_1v98_85c worse: its average never came back into the band within the 200 µs record.
