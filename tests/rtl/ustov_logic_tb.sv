@@ -14,8 +14,9 @@ module ustov_logic_tb;
     localparam real SETTLE_NS = 0.01;
     localparam real WATCHDOG_US = 5000.0;
 
-    int passed = 0;
-    int failed = 0;
+    int    passed = 0;
+    int    failed = 0;
+    string failing [$];
 
     task automatic report(input string name, input int misses);
         if (misses == 0) begin
@@ -23,6 +24,7 @@ module ustov_logic_tb;
             $display("  pass  %s", name);
         end else begin
             failed++;
+            failing.push_back(name);
             $display("  FAIL  %s (%0d misses)", name, misses);
         end
     endtask
@@ -116,6 +118,11 @@ module ustov_logic_tb;
     ustov_bench_drive #(.START(8'h40)) drive (
         .sleep, .rst_n, .ph_p(drive_ph_p), .qd_p(drive_qd_p), .ph_n(drive_ph_n), .qd_n(drive_qd_n),
         .clk_m, .clk_s, .in_vec(channel_in)
+    );
+
+    // Check every DAC selection against the codes
+    ustov_dwa_monitor #(.NAME("channel DWA")) channel_dwa (
+        .clk_m, .hold_n(rst_n & ~sleep), .load(channel.loop.load), .sel, .code
     );
 
     // Watch the outputs for unknown states once the first reset has been applied
@@ -887,6 +894,248 @@ module ustov_logic_tb;
     endtask
 
     //------------------------------------------------------------------
+    // DWA pointer
+    //------------------------------------------------------------------
+
+    task automatic report_dwa(input string name, input int loads, input int count_misses, input int pointer_misses,
+                              input int spread, input int fewest, input int most, input int least_loads);
+        report($sformatf("%s: %0d loads each select as many cells as the code", name, loads),
+               count_misses + (loads < least_loads));
+        report($sformatf("%s: each selection starts where the last ended, so the pointer advances by the code", name),
+               pointer_misses);
+        report($sformatf("%s: every cell used equally, within one use (%0d to %0d uses, spread at most %0d)", name,
+                         fewest, most, spread), spread > 1);
+    endtask
+
+    logic       dwa_rst_n = 1'b1;
+    logic       dwa_load = 1'b0;
+    logic [3:0] dwa_count = 4'd0;
+    logic [7:0] dwa_sel;
+
+    ustov_dwa dwa_alone (.clk_m(slice_clk), .rst_n(dwa_rst_n), .load(dwa_load), .count(dwa_count), .sel(dwa_sel));
+
+    ustov_dwa_monitor #(.NAME("DWA alone")) dwa_alone_monitor (
+        .clk_m(slice_clk), .hold_n(dwa_rst_n), .load(dwa_load), .sel(dwa_sel), .code(dwa_count)
+    );
+
+    // Drive counts 0 to 8 from a fixed pseudo-random sequence, skipping some loads
+    // Counts change 40 ns after the rising clock edge, after the monitor has checked the last
+    // load on the falling edge and before the DWA register samples the next one.
+    task automatic run_dwa(input int cycles, inout int seed);
+        for (int i = 0; i < cycles; i++) begin
+            @(posedge slice_clk);
+            #40;
+            seed      = (seed * 1103515245 + 12345) & 32'h7fffffff;
+            dwa_count = 4'((seed >> 16) % 9);
+            dwa_load  = ((seed >> 8) & 3) != 0;
+        end
+        @(posedge slice_clk);
+        #40;
+        dwa_load = 1'b0;
+        repeat (2) @(posedge slice_clk);
+    endtask
+
+    task automatic test_dwa();
+        int         seed = 1;
+        int         misses = 0;
+        logic [7:0] reset_sel;
+
+        $display("DWA pointer on its own");
+
+        // Reset it and check the reset selection
+        @(posedge slice_clk);
+        #40;
+        dwa_rst_n = 1'b0;
+        #1;
+        reset_sel = dwa_sel;
+        repeat (2) @(posedge slice_clk);
+        #40;
+        dwa_rst_n = 1'b1;
+        report($sformatf("reset selects cells 0 to 3 (%b)", reset_sel), reset_sel !== 8'h0f);
+
+        // Load every pair of start cell and count
+        dwa_alone_monitor.clear();
+        run_dwa(1000, seed);
+        report($sformatf("every pair of start cell and count 0 to 8 loaded (%0d of 72 missing)",
+                         dwa_alone_monitor.pairs_missing()), dwa_alone_monitor.pairs_missing());
+        report_dwa("DWA alone", dwa_alone_monitor.loads, dwa_alone_monitor.count_misses,
+                   dwa_alone_monitor.pointer_misses, dwa_alone_monitor.spread, dwa_alone_monitor.fewest,
+                   dwa_alone_monitor.most, 200);
+
+        // Reset it in mid-run and start again from cell 0
+        misses = 0;
+        @(posedge slice_clk);
+        #40;
+        dwa_rst_n = 1'b0;
+        #1;
+        misses += (dwa_sel !== 8'h0f);
+        @(posedge slice_clk);
+        #40;
+        dwa_rst_n = 1'b1;
+        dwa_alone_monitor.clear();
+        run_dwa(100, seed);
+        report($sformatf("reset in mid-run selects cells 0 to 3 again and the next %0d loads start from cell 0",
+                         dwa_alone_monitor.loads), misses + dwa_alone_monitor.pointer_misses + dwa_alone_monitor.count_misses);
+    endtask
+
+    //------------------------------------------------------------------
+    // Two channels on one sequence generator
+    //------------------------------------------------------------------
+
+    logic       shared_rst_n = 1'b1;
+    logic       pair_powered = 1'b0;
+    logic [1:0] pair_rst_n = 2'b11;
+    logic [3:0] shared_rate;
+    real        input_a = 0.5;
+    real        input_b = -0.3;
+
+    ustov_seqgen shared_seqgen (.clk_m, .rst_n(shared_rst_n), .rate(shared_rate));
+
+    for (genvar c = 0; c < 2; c++) begin : pair
+        logic       ph_p;
+        logic       qd_p;
+        logic       ph_n;
+        logic       qd_n;
+        logic [7:0] sel;
+        logic [3:0] code;
+        logic       valid;
+        real        drive_p;
+        real        drive_n;
+        real        dac_p;
+        real        dac_n;
+        real        start_p;
+        real        start_n;
+        int         edges_p;
+        int         edges_n;
+
+        assign drive_p = HALF_GAIN * (c == 0 ? input_a : input_b);
+        assign drive_n = -drive_p;
+        assign start_p = 0.15 + 0.4 * c;
+        assign start_n = 0.55 + 0.3 * c;
+
+        ustov_loop loop (
+            .ph_p, .qd_p, .ph_n, .qd_n, .clk_m, .clk_s, .rst_n(pair_rst_n[c]), .sleep(1'b0), .rate(shared_rate),
+            .sel, .code, .valid
+        );
+
+        ustov_dac_model dac (.sel, .dac_p, .dac_n);
+
+        ustov_vco_model vco_p (
+            .enable(pair_powered), .start_phase(start_p), .gain(1.0), .scale(1.0), .offset_mhz(0.0),
+            .drive(drive_p), .dac(dac_p), .pole_mhz(0.0), .duty(0.5), .tap_lag(TAP_LAG), .tap_duty(0.5),
+            .ph_delay_ns(1.0), .qd_delay_ns(1.2), .ph(ph_p), .qd(qd_p), .edges(edges_p)
+        );
+        ustov_vco_model vco_n (
+            .enable(pair_powered), .start_phase(start_n), .gain(1.0), .scale(1.0), .offset_mhz(0.0),
+            .drive(drive_n), .dac(dac_n), .pole_mhz(0.0), .duty(0.5), .tap_lag(TAP_LAG), .tap_duty(0.5),
+            .ph_delay_ns(1.0), .qd_delay_ns(1.2), .ph(ph_n), .qd(qd_n), .edges(edges_n)
+        );
+
+        ustov_dwa_monitor #(.NAME(c == 0 ? "channel A DWA" : "channel B DWA")) dwa (
+            .clk_m, .hold_n(pair_rst_n[c]), .load(loop.load), .sel, .code
+        );
+    end
+
+    // Read both channels over whole samples
+    task automatic sample_pair(input int count, output real mean_a, output real mean_b, output int invalid_a,
+                               output int invalid_b);
+        int sum_a = 0;
+        int sum_b = 0;
+        invalid_a = 0;
+        invalid_b = 0;
+        for (int i = 0; i < count; i++) begin
+            @(negedge clk_s);
+            sum_a += pair[0].code;
+            sum_b += pair[1].code;
+            invalid_a += (pair[0].valid !== 1'b1);
+            invalid_b += (pair[1].valid !== 1'b1);
+        end
+        mean_a = real'(sum_a) / count;
+        mean_b = real'(sum_b) / count;
+    endtask
+
+    wire [1:0] pair_valid = {pair[1].valid, pair[0].valid};
+
+    // Wait up to a number of samples for a channel's valid
+    task automatic wait_valid(input int channel, input int samples, output int waited);
+        waited = 0;
+        while (pair_valid[channel] !== 1'b1 && waited < samples) begin
+            @(negedge clk_s);
+            waited++;
+        end
+    endtask
+
+    task automatic test_shared();
+        real mean_a;
+        real mean_b;
+        int  invalid_a;
+        int  invalid_b;
+        int  waited_a;
+        int  waited_b;
+        real expected_a;
+        real expected_b;
+
+        $display("two channels on one sequence generator");
+        pair_powered = 1'b1;
+        input_a = 0.5;
+        input_b = -0.3;
+
+        // Reset the generator and both channels
+        @(negedge clk_m);
+        shared_rst_n = 1'b0;
+        pair_rst_n = 2'b00;
+        #1000;
+
+        // Release the generator and each channel on a different clk_m cycle
+        @(negedge clk_m);
+        shared_rst_n = 1'b1;
+        repeat (3) @(negedge clk_m);
+        pair_rst_n[0] = 1'b1;
+        repeat (6) @(negedge clk_m);
+        pair_rst_n[1] = 1'b1;
+        pair[0].dwa.clear();
+        pair[1].dwa.clear();
+        wait_valid(0, 40, waited_a);
+        wait_valid(1, 40, waited_b);
+        repeat (24) @(negedge clk_s);
+        sample_pair(256, mean_a, mean_b, invalid_a, invalid_b);
+        expected_a = 4.0 + HALF_GAIN * input_a;
+        expected_b = 4.0 + HALF_GAIN * input_b;
+        report($sformatf("channel A at +50%% FS: mean code %.4f, %.2f expected, valid throughout", mean_a, expected_a),
+               (mean_a < expected_a - 0.03 || mean_a > expected_a + 0.03) + invalid_a + (pair[0].valid !== 1'b1));
+        report($sformatf("channel B at -30%% FS: mean code %.4f, %.2f expected, valid throughout", mean_b, expected_b),
+               (mean_b < expected_b - 0.03 || mean_b > expected_b + 0.03) + invalid_b + (pair[1].valid !== 1'b1));
+
+        // Reset channel A alone at a new input while channel B runs on
+        input_a = -0.62;
+        expected_a = 4.0 + HALF_GAIN * input_a;
+        @(negedge clk_m);
+        pair_rst_n[0] = 1'b0;
+        #2000;
+        @(negedge clk_m);
+        pair_rst_n[0] = 1'b1;
+        fork
+            sample_pair(64, mean_a, mean_b, invalid_a, invalid_b);
+            wait_valid(0, 40, waited_a);
+        join
+        report($sformatf("channel B runs on through channel A's reset: mean code %.4f, valid throughout", mean_b),
+               (mean_b < expected_b - 0.05 || mean_b > expected_b + 0.05) + invalid_b);
+        repeat (24) @(negedge clk_s);
+        sample_pair(256, mean_a, mean_b, invalid_a, invalid_b);
+        report($sformatf("channel A after its own reset at -62%% FS: mean code %.4f, %.2f expected, valid throughout",
+                         mean_a, expected_a),
+               (mean_a < expected_a - 0.03 || mean_a > expected_a + 0.03) + invalid_a + (pair[0].valid !== 1'b1));
+        report($sformatf("channel B still at -30%% FS: mean code %.4f, %.2f expected", mean_b, expected_b),
+               (mean_b < expected_b - 0.03 || mean_b > expected_b + 0.03) + invalid_b);
+
+        report_dwa("channel A", pair[0].dwa.loads, pair[0].dwa.count_misses, pair[0].dwa.pointer_misses,
+                   pair[0].dwa.spread, pair[0].dwa.fewest, pair[0].dwa.most, 300);
+        report_dwa("channel B", pair[1].dwa.loads, pair[1].dwa.count_misses, pair[1].dwa.pointer_misses,
+                   pair[1].dwa.spread, pair[1].dwa.fewest, pair[1].dwa.most, 300);
+        pair_powered = 1'b0;
+    endtask
+
+    //------------------------------------------------------------------
     // Sequence of the test
     //------------------------------------------------------------------
 
@@ -913,6 +1162,12 @@ module ustov_logic_tb;
         test_reversal(0.6, "K -40%");
         test_reversal(1.5, "K +50%");
 
+        $display("DAC selection of the whole channel");
+        report_dwa("channel", channel_dwa.loads, channel_dwa.count_misses, channel_dwa.pointer_misses,
+                   channel_dwa.spread, channel_dwa.fewest, channel_dwa.most, 300);
+        report($sformatf("channel: every code from 0 to 8 loaded (%0d missing)", channel_dwa.codes_missing()),
+               channel_dwa.codes_missing());
+
         $display("ring edges at the synchronizer inputs");
         for (int ring = 0; ring < 2; ring++) begin
             report($sformatf("VCO_%s: %0d ph rises, %0d qd rises, %0d ph falls, %0d qd falls each change one sampled bit",
@@ -936,9 +1191,14 @@ module ustov_logic_tb;
         test_edges(8.0, 0.22);
         test_edges(8.0, 0.35);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed > 0)
-            $stop(0);
+        test_dwa();
+        test_shared();
+
+        // Name every failing case, then give the figure
+        $display("%0d cases, %0d passed, %0d failed", passed + failed, passed, failed);
+        foreach (failing[i])
+            $display("  failing: %s", failing[i]);
+        $display("failures = %0d", failed);
         $finish(0);
     end
 
