@@ -3,7 +3,6 @@
 RTL_SOURCES := $(sort $(wildcard rtl/ustov_*.sv))
 RTL_BUILD := build/rtl
 RTL_IVERILOG := iverilog -g2012 -Wall
-RTL_TEST_MODELS := model/ustov_vco_model.sv model/ustov_dac_model.sv model/ustov_bench_drive.sv
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: rtl test-rtl synth-rtl
@@ -16,14 +15,13 @@ $(RTL_BUILD)/ustov_cosim.vvp: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
 	$(RTL_IVERILOG) -s ustov_cosim -o $@ $(RTL_SOURCES)
 
-$(RTL_BUILD)/ustov_logic_tb.vvp: $(RTL_SOURCES) $(RTL_TEST_MODELS) tests/rtl/ustov_logic_tb.sv
-	@mkdir -p $(RTL_BUILD)
-	$(RTL_IVERILOG) -s ustov_logic_tb -o $@ $(RTL_SOURCES) $(RTL_TEST_MODELS) tests/rtl/ustov_logic_tb.sv
-
-# Run the logic test
-# vvp -N turns the $stop of a failing run into exit code 1.
-test-rtl: $(RTL_BUILD)/ustov_logic_tb.vvp
-	vvp -n -N $<
+# Run the logic bench and the reset test, as signoff does
+# Each ends with its figure, and the target fails unless both read 0.
+test-rtl:
+	bash scripts/rtl_bench.sh logic $(RTL_BUILD)
+	@tail -n 1 $(RTL_BUILD)/logic.log | grep -qx "failures = 0" || { echo "test-rtl: the logic bench has failing cases"; exit 1; }
+	bash scripts/rtl_bench.sh reset $(RTL_BUILD)
+	@tail -n 1 $(RTL_BUILD)/reset.log | grep -qx "unknown_outputs = 0" || { echo "test-rtl: unknown outputs after reset"; exit 1; }
 
 # Map the logic onto sky130_fd_sc_hd and check the netlist
 # The lpflow cells are don't-use, because abc otherwise picks the kit's isolation cells.
