@@ -903,8 +903,8 @@ module ustov_logic_tb;
                count_misses + (loads < least_loads));
         report($sformatf("%s: each selection starts where the last ended, so the pointer advances by the code", name),
                pointer_misses);
-        report($sformatf("%s: every cell used equally, within one use (%0d to %0d uses, spread at most %0d)", name,
-                         fewest, most, spread), spread > 1);
+        report($sformatf("%s: every cell used equally, within one use (widest spread %0d, %0d to %0d uses since the last reset)",
+                         name, spread, fewest, most), spread > 1);
     endtask
 
     logic       dwa_rst_n = 1'b1;
