@@ -20,12 +20,12 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The modulo-64 error read unsigned: −1 read as 63, so at −FS with K 20 to 30% high the loop slipped 64 counts and read near +FS.
      - high
      - The error is integrated in quarter counts in a register that saturates at −32 and +92 and never wraps, and the DCO word is that error clamped to 0 to 15.00 (C2).
-     - ``make test-rtl`` drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
+     - The logic bench (``make test-rtl``, row logic_bench, met with 83 cases passed in ``signoff sim`` at 12:21 UTC) drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
    * - R2
      - Counting edges of the ORed eigen rates merged fm/2 and fm/4 pulses on adjacent cycles, so words 9..15 counted 7, 6 … 1.
      - high
      - The divide-by-2 counts clk_m cycles with the OR as an enable.
-     - ``make test-rtl`` holds every DIN from 0.00 to 15.00 for four samples and checks the enables, S_b steps and remainders: passes.
+     - The logic bench holds every DIN from 0.00 to 15.00 for four samples and checks the enables, S_b steps and remainders: passes.
    * - R3
      - No tail headroom: with a pin at 0.7 V the input device's source leaves the tail too little Vsd at ss, 1.62 V and 0 C.
      - high
@@ -70,7 +70,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - An ideal loop with K 0.2% high and VCO_p leading by 0.75 cycle shows 0.59% FS at mid-scale, and a single start phase hides it.
      - high
      - Quadrant readout: each ring's output is counted on both edges by two Gray counters and its n4 tap is sampled as a level, so an edge changes exactly one sampled bit; the quarter-cycle fraction runs through the error register and the pseudo-DCO's accumulator. Linearity now takes the worst of five window positions a level.
-     - ``make test-rtl`` samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
+     - The logic bench samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
    * - C2
      - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input.
      - high
@@ -80,7 +80,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - Wake and recovery rows passed with VCOs that never restart, since a stalled channel settles at mid-scale to its own final value.
      - medium
      - Both benches end at +50% FS and judge settling against a separate run from reset at that level; valid drops when either ring's count stands still for a whole sample (R21); wake fails when its settled run sits near mid-scale.
-     - ``make test-rtl`` with each ring stalled and both: valid drops, passes. post.py tests of the stalled and stuck-at-mid records: pass. A record that ends outside the band now reads one sample past its end, a figure beyond the limit, and only when the record is at least twice the limit long, so the bench's other figures stay judged.
+     - The logic bench with each ring stalled and both: valid drops, passes. post.py tests of the stalled and stuck-at-mid records: pass. A record that ends outside the band now reads one sample past its end, a figure beyond the limit, and only when the record is at least twice the limit long, so the bench's other figures stay judged.
    * - R11
      - VCO control-path 1/f noise capped SNDR near 61.5 dB: the first cut's diodes alone gave 117 µVrms at tt.
      - high
@@ -100,7 +100,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The same deck gave two different figures, because the logic's reset reached the analog side at time 0 in one run only.
      - high
      - rst_n is high for 20 ns and then low, and every whole-channel bench fails unless four cells sit on each side at the end of the first reset.
-     - tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
+     - The reset test (row logic_reset) applies reset as an edge at 20 ns and finds no output bit unknown after it, 0 of 13 in ``signoff sim`` at 12:21 UTC. tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
    * - R15
      - The gm headroom could not be closed at the tails.
      - high
@@ -130,12 +130,12 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - A whole-cycle count beside a sampled output level can misread by a whole cycle.
      - high
      - Half-cycle count from both edges of the output; only the tap is sampled as a level.
-     - ``make test-rtl``: every edge of ph and qd in the whole-channel run moves the decoded count by one quadrant, and reads 1 ps before, on and after each edge fall on either side of it: passes.
+     - The logic bench: every edge of ph and qd in the whole-channel run moves the decoded count by one quadrant, and reads 1 ps before, on and after each edge fall on either side of it: passes.
    * - R21
      - A stall rule of fewer than 2 counts a sample fires in normal use.
      - high
      - valid drops only when a ring's half-cycle count does not move for a whole sample.
-     - ``make test-rtl``: each ring stalled alone and both drop valid; the +150% to −150% FS reversal at K −40% and +50% keeps valid high: passes. Recovery at ff: see R1.
+     - The logic bench: each ring stalled alone and both drop valid; the +150% to −150% FS reversal at K −40% and +50% keeps valid high: passes. Recovery at ff: see R1.
    * - R22
      - Twelve times the diode width opens the bottom of the headroom chain.
      - medium

@@ -81,6 +81,13 @@ module ustov_reset_tb;
         if (armed)
             check_outputs();
 
+    // Count the samples with a code off mid-scale, to show that the loop ran
+    // A loop with its rings standing still reads code 4.
+    int moving_samples = 0;
+
+    always @(negedge clk_s)
+        moving_samples += !$isunknown(channel_out[11:8]) && channel_out[11:8] != 4'd4;
+
     // Name an output bit
     function automatic string output_name(input int bit_index);
         if (bit_index < 8)
@@ -170,10 +177,12 @@ module ustov_reset_tb;
                 $display("  unknown: %s, first at %.3f ns", output_name(i), first_seen[i]);
             end
         end
-        $display("  %0d checks of the outputs after the first reset edge", checks);
-        if (checks < 1000) begin
-            $display("reset test checked the outputs only %0d times", checks);
-            $fatal(1, "too few checks");
+        $display("  %0d checks of the outputs after the first reset edge, %0d samples with a code off mid-scale",
+                 checks, moving_samples);
+        if (checks < 1000 || moving_samples < 50) begin
+            $display("reset test checked the outputs %0d times and saw a code off mid-scale in %0d samples", checks,
+                     moving_samples);
+            $fatal(1, "the loop did not run");
         end
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

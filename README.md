@@ -15,7 +15,7 @@ sleep ───►│ mirror │  │                                           
           └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The real-number model, the logic's own verification and its OpenROAD flow are not built yet.
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The loop logic has a self-checking bench and a reset test in Icarus, around real-number rings and DAC (notes Logic benches). The real-number model for chip simulation and the logic's OpenROAD flow are not built yet.
 
 ## Results
 
@@ -44,9 +44,10 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
 | sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
+| logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset, at tt only (`signoff sim` at 12:21 UTC, not yet in a CI run) | 0, 0 | — | — | 0, 0 | real-number rings and DAC | met |
+| flow_route, flow_setup, flow_hold | logic flow | — | — | — | | | not built, pending |
 
-The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
+The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The planted logic fault, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch), came after those runs: on a patched copy, `signoff sim` of the logic bench at 12:21 UTC read nine failing cases and missed logic_bench. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
 What the figures say, and where the channel departs from the plan:
 
@@ -68,7 +69,7 @@ make demo     # installs what is missing, builds the logic and the core, runs th
 make test     # the tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make demo` runs the linearity bench at tt without its mismatch samples and prints the averaged code at 10, 50 and 90% FS (`code_10pct`, `code_50pct`, `code_90pct`) with the end-point deviation. `make test` installs what is missing (`scripts/install-deps.sh`, which installs Debian packages), runs the Python tests of the measurement code (tests/), the Icarus test of the loop logic (tests/rtl), the tests of the loop model (model/), draws the core, and then runs the sign-off of every configuration (the channel, the drawn core and the crossings). .ci/run calls `make test`.
+`make demo` runs the linearity bench at tt without its mismatch samples and prints the averaged code at 10, 50 and 90% FS (`code_10pct`, `code_50pct`, `code_90pct`) with the end-point deviation. `make test` installs what is missing (`scripts/install-deps.sh`, which installs Debian packages), runs the Python tests of the measurement code (tests/), the logic bench and reset test in Icarus (tests/rtl), the tests of the loop model (model/), draws the core, and then runs the sign-off of every configuration (the channel, the drawn core and the crossings). .ci/run calls `make test`.
 
 Other targets, each recorded rather than run in CI:
 
@@ -92,7 +93,7 @@ Other targets, each recorded rather than run in CI:
 | model/ | the loop model: the RTL around a real-number VCO pair and DAC, and its sweep |
 | mk/ | make fragments and the configurations of the record runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code, the logic test, test cases and the planted faults |
+| tests/ | tests of the measurement code and of the logic benches, the logic bench and reset test, test cases and the planted faults |
 | doc/ | design notes, the design review table and a note for each design failure (doc/failures/) |
 
 ## Speed and CI time
