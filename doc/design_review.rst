@@ -20,7 +20,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The modulo-64 error read unsigned: −1 read as 63, so at −FS with K 20 to 30% high the loop slipped 64 counts and read near +FS.
      - high
      - The error is integrated in quarter counts in a register that saturates at −32 and +92 and never wraps, and the DCO word is that error clamped to 0 to 15.00 (C2).
-     - The logic bench (``make test-rtl``, row logic_bench, met with 83 cases passed in ``signoff sim`` at 12:21 UTC) drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
+     - The logic bench (``make test-rtl``, row logic_bench, met with 83 cases passed in ``signoff sim`` at 12:23 UTC) drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
    * - R2
      - Counting edges of the ORed eigen rates merged fm/2 and fm/4 pulses on adjacent cycles, so words 9..15 counted 7, 6 … 1.
      - high
@@ -100,7 +100,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The same deck gave two different figures, because the logic's reset reached the analog side at time 0 in one run only.
      - high
      - rst_n is high for 20 ns and then low, and every whole-channel bench fails unless four cells sit on each side at the end of the first reset.
-     - The reset test (row logic_reset) applies reset as an edge at 20 ns and finds no output bit unknown after it, 0 of 13 in ``signoff sim`` at 12:21 UTC. tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
+     - The reset test (row logic_reset) applies reset as an edge at 20 ns and finds no output bit unknown after it, 0 of 13 in ``signoff sim`` at 12:23 UTC. tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
    * - R15
      - The gm headroom could not be closed at the tails.
      - high

@@ -44,10 +44,10 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
 | sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
-| logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset, at tt only (`signoff sim` at 12:21 UTC, not yet in a CI run) | 0, 0 | — | — | 0, 0 | real-number rings and DAC | met |
+| logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset, at tt only (`signoff sim` at 12:23 UTC, not yet in a CI run) | 0, 0 | — | — | 0, 0 | real-number rings and DAC | met |
 | flow_route, flow_setup, flow_hold | logic flow | — | — | — | | | not built, pending |
 
-The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The planted logic fault, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch), came after those runs: on a patched copy, `signoff sim` of the logic bench at 12:21 UTC read nine failing cases and missed logic_bench. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
+The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The planted logic fault, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch), came after those runs: on a patched copy, `signoff sim` of the logic bench at 12:23 UTC read nine failing cases and missed logic_bench. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
 What the figures say, and where the channel departs from the plan:
 

@@ -39,14 +39,14 @@ The test drives the channel as the cosimulation shim does. rst_n is high from ti
 
 ## Results
 
-Both runs were made with `signoff sim` at tt on 2026-12-25 at 12:21 UTC on this logic.
+Both runs were made with `signoff sim` at tt on 2026-12-25 at 12:23 UTC on this logic.
 
 | Row | Run folder | Figure | CPU time |
 |---|---|---|---|
-| logic_bench | build/sim_logic | failures = 0, 83 cases passed | 6.2 s (5.4 s for the bench alone) |
-| logic_reset | build/sim_reset | unknown_outputs = 0, 5,274 checks | 1.5 s (0.5 s for the bench alone) |
+| logic_bench | build/sim_logic | failures = 0, 83 cases passed | 6.1 s (5.4 s for the bench alone) |
+| logic_reset | build/sim_reset | unknown_outputs = 0, 5,274 checks | 1.2 s (0.5 s for the bench alone) |
 
-The planted fault tests/faults/dwa_pointer_stuck.patch holds the DWA pointer still. Applied to a copy of the project and run with `signoff sim` at 12:21 UTC (run folder build/sim_logic_fault of that copy), it read `failures = 9`, and the row logic_bench was missed. The nine failing cases are the pointer and equal-use cases of the channel, of the DWA on its own (with its reset in mid-run) and of both channels on the shared sequence generator. Every other case passed.
+The planted fault tests/faults/dwa_pointer_stuck.patch holds the DWA pointer still. Applied to a copy of the project and run with `signoff sim` at 12:23 UTC (run folder build/sim_logic_fault of that copy, 5.9 CPU s), it read `failures = 9`, and the row logic_bench was missed. The nine failing cases are the pointer and equal-use cases of the channel, of the DWA on its own (with its reset in mid-run) and of both channels on the shared sequence generator. Every other case passed.
 
 ## Tests of the benches
 
