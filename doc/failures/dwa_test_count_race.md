@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first run of the DWA cases of the logic bench (2026-12-25 at about 12:12 UTC) failed 257 of 291 loads of the pointer on its own, with selections such as eight cells for a count of 7, while the same checks passed on the whole channel and on both channels of the shared sequence generator.
+The first run of the DWA cases of the logic bench (2026-12-25, between 12:16 and 12:20 UTC) failed 257 of 291 loads of the pointer on its own, with selections such as eight cells for a count of 7, while the same checks passed on the whole channel and on both channels of the shared sequence generator.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first run of the reset test (`bash scripts/rtl_bench.sh reset`, 2026-12-25 at about 12:10 UTC) read `unknown_outputs = 0`, but 40 samples after the release at +50% FS the channel showed code 4 with valid low, and valid rose only once the rings had been stopped and started again near the end of the test.
+The first run of the reset test (`bash scripts/rtl_bench.sh reset` on 2026-12-25, between 12:16 and 12:20 UTC) read `unknown_outputs = 0`, but 40 samples after the release at +50% FS the channel showed code 4 with valid low, and valid rose only once the rings had been stopped and started again near the end of the test.
 
 ## Cause
 
