@@ -14,6 +14,7 @@ include mk/model.mk
 include mk/transfer.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/flow.mk
 
 deps:
 	bash scripts/install-deps.sh
@@ -47,4 +48,4 @@ signoff: rtl layout
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 clean:
-	rm -rf build/rtl build/model build/layout build/signoff build/demo build/speed build/speed.time
+	rm -rf build/rtl build/model build/layout build/signoff build/demo build/speed build/speed.time build/flow
