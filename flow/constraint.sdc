@@ -43,8 +43,8 @@ set_false_path -from [list $qd_p_port $qd_n_port]
 # clk_s is sampled in clk_m by a two-flop synchronizer, and only its edge is used.
 set_false_path -from $clk_s_port
 # rst_n and sleep assert reset at once and are released through a two-flop synchronizer in
-# clk_m. The sequence generator's own reset release is not synchronized, which only shifts
-# its count, since every sample spans its whole period.
+# clk_m. The sequence generator's own reset release is not synchronized, which can only shift
+# its count, because each rate is decoded from the count alone.
 set_false_path -from [list $rst_n_port $sleep_port]
 
 # Drive and load the ports
