@@ -15,7 +15,7 @@ sleep ───►│ mirror │  │                                           
           └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The real-number model, the logic's own verification and its OpenROAD flow are not built yet.
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The logic goes through the kit's stock OpenROAD flow by one script (flow/run.sh, doc/flow.md). The real-number model and the logic's own verification are not built yet.
 
 ## Results
 
@@ -81,6 +81,8 @@ Other targets, each recorded rather than run in CI:
 | `make synth-rtl` | maps the logic onto sky130_fd_sc_hd with Yosys | doc/loop_model.md |
 | `make speed` | times the convert bench at tt | below |
 
+`make flow` runs the flow bench's script, flow/run.sh, outside signoff with build/flow as its run folder (doc/flow.md).
+
 ## Layout of the project
 
 | Folder | What is in it |
@@ -88,6 +90,7 @@ Other targets, each recorded rather than run in CI:
 | blocks/ | ustov_gm, ustov_dac, ustov_vco, ustov_buf and ustov_bias, one SPICE subcircuit a file, ustov_core and ustov_channel |
 | layout/ | the Magic Tcl script that draws ustov_core, and the script that renders its picture |
 | rtl/ | the loop logic, one module a file, and its cosimulation top |
+| flow/ | the loop logic's flow script, its configuration and constraints for the stock OpenROAD flow, and the reader of its figures |
 | benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py) and measurement code (measure.py, transfer.py); corners/ holds corner files for hand runs |
 | model/ | the loop model: the RTL around a real-number VCO pair and DAC, and its sweep |
 | mk/ | make fragments and the configurations of the record runs |
