@@ -49,4 +49,4 @@ The sweeps behind attempts 2 and 3, all scratch:
 
 ## Why the crossing is out of reach
 
-The cubic falls only when the low-pin device gains Vsd without gaining Vdsat, which takes a higher |Vt| of about 50 mV at ff_1v62_85c. The well on vdda is the only source of that lift on this chip, and it is weakest at 1.62 V. The kit's next PMOS flavours are about 0.4 V higher, which no corner can absorb. A narrower pair raises Vsg, but its Vdsat rises by about three quarters as much (w=64: the source 106 mV up, Vdsat 88 mV up), so the cubic stays where it was. The self-cascode cuts the drain effect and reaches −81.22 dBc, but it raises the source by its source-side device's drop, and the slow corner's high-pin tail cannot give that much. At ss_1v62_0c that tail already bends the transfer the other way (c3/c1 = +0.00124 with attempt 2). More tail current helps too little within the power margin of 0.82 µW. What is left lies outside the transconductor, such as a VCO control device that holds ctl lower (which the DAC's floor under ctl limits, design review R22), a supply above vdda for the pair's wells, or a separate linearizer. The row stays in signoff/ustov_crossings.toml and in signoff/pending with attempt 2's figure, −78.07 dBc.
+The cubic falls only when the low-pin device gains Vsd without gaining Vdsat, which takes a higher |Vt| of about 50 mV at ff_1v62_85c. The well on vdda is the only source of that lift on this chip, and it is weakest at 1.62 V. The kit's next PMOS flavours are about 0.4 V higher, which no corner can absorb. A narrower pair raises Vsg, but its Vdsat rises by about three quarters as much (w=64: the source 106 mV up, Vdsat 88 mV up), so the cubic stays where it was. The self-cascode cuts the drain effect and reaches −81.22 dBc, but it raises the source by its source-side device's drop, and the slow corner's high-pin tail cannot give that much. At ss_1v62_0c that tail already bends the transfer the other way (c3/c1 = +0.00124 with attempt 2). More tail current helps too little within the power margin of 0.82 µW. What is left lies outside the transconductor, such as a VCO control device that holds ctl lower (which the DAC's floor under ctl limits, design review R22), a supply above vdda for the pair's wells, or a separate linearizer. The row stays in signoff/ustov_crossings.toml and in signoff/pending with attempt 2's figure, −78.07 dBc. Its out_of_reach key names one record for each of attempts 1 to 3, under doc/attempts/.
