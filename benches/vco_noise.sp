@@ -107,6 +107,7 @@ echo "ctl_cap_pf = $&value"
 echo "ctl_pole_mhz = $&pole"
 
 set diode_power = 0
+set diode_high_power = 0
 set starve_power = 0
 set pullup_power = 0
 foreach side p n
@@ -120,6 +121,14 @@ foreach side p n
   set diode_power = "$&diode"
   let unit_input = inoise_total.m.xvco{$side}.xd1.$nvt
   set unit_input = "$&unit_input"
+
+  * the same diode units from 9 to 11 kHz, for the white floor
+  noise v(ctlp, ctln) vinp_src lin 5 9k 11k 1
+  let diode_high = $diode_high_power
+  foreach unit 1 2 3 4 5 6 7
+    let diode_high = diode_high + inoise_total.m.xvco{$side}.xd{$unit}.$nvt ^ 2
+  end
+  set diode_high_power = "$&diode_high"
 
   * find the volts at vinp for each ampere into ctl, from one diode unit
   noise v(ctlp, ctln) ipctl$side dec 40 0.5 500 1
@@ -159,6 +168,8 @@ end
 * report in uVrms at the input, the pull-ups apart from the control path
 let value = sqrt($diode_power) * 1e6
 echo "vco_noise_diode_uvrms = $&value"
+let value = sqrt($diode_high_power / 2000) * 1e9
+echo "vco_noise_diode_density_nv_10khz = $&value"
 let value = sqrt($starve_power) * 1e6
 echo "vco_noise_nstarve_uvrms = $&value"
 let value = sqrt($diode_power + $starve_power) * 1e6
