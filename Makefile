@@ -34,8 +34,8 @@ test: deps rtl test-python test-rtl test-model signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-model: $(MODEL_BUILD)/ustov_loop_sweep_tb.vvp
-	$(PYTHON) -m pytest -q model/test_loop_sweep.py
+test-model: $(MODEL_BUILD)/ustov_loop_sweep_tb.vvp $(MODEL_BUILD)/ustov_model_tb.vvp
+	$(PYTHON) -m pytest -q model/test_loop_sweep.py model/test_model.py
 
 # Run every configuration whole, and fail at the end if any of them failed
 # signoff builds nothing, so the drawn core is built here first.

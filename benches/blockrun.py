@@ -16,7 +16,8 @@ set num_threads=1
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 ERROR = re.compile(r"error|fatal|not found|singular matrix|timestep too small|aborted", re.IGNORECASE)
-CELL_INCLUDE = re.compile(r"^\s*\.include\s+\S*blocks/", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 MAX_PARALLEL = 3
 
 
@@ -37,26 +38,45 @@ def environment():
     return header, netlist, folder
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines."""
+    try:
+        with open(path) as handle:
+            return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+
+
 def prepare(deck, folder, name, params=None, root=None):
     """Copy a deck into its own run folder with signoff's header and netlist in place of its cell includes.
 
-    params replaces the value of each named .param, which must exist in the deck.
+    An include that defines a subcircuit the netlist lacks (the channel, the fixture) is copied in,
+    with $ROOT set to the project's folder. params replaces the value of each named .param, which must exist in the deck.
     """
     header, netlist, _ = environment()
+    root = root or os.getcwd()
     with open(deck) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise RunError(f"{deck} is empty")
     params = dict(params or {})
+    cells = subcircuits(netlist)
     body = []
     for line in lines[1:]:
-        if CELL_INCLUDE.match(line):
+        match = INCLUDE.match(line)
+        if match:
+            included = os.path.join(root, match.group(1))
+            defined = subcircuits(included)
+            if defined and defined <= cells:
+                continue
+            with open(included) as handle:
+                body.extend(text.replace("$ROOT", root) for text in handle.read().splitlines())
             continue
         for key in list(params):
             pattern = re.compile(rf"(\.param\b.*\b{key}\s*=\s*)(\S+)", re.IGNORECASE)
             if pattern.search(line):
                 line = pattern.sub(lambda match: f"{match.group(1)}{params.pop(key)}", line, count=1)
-        body.append(line.replace("$ROOT", root or os.getcwd()))
+        body.append(line.replace("$ROOT", root))
     if params:
         raise RunError(f"{deck} has no .param {', '.join(sorted(params))}")
     run_folder = os.path.join(folder, name)

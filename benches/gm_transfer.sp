@@ -65,12 +65,8 @@ let ctln_current = abs(@m.xgm.xpp.msky130_fd_pr__pfet_01v8_lvt[id]) - @m.xgm.xkn
 let diff_current = ctlp_current - ctln_current
 let tail_p = abs(@m.xgm.xtp1.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp2.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp3.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp4.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp5.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtp6.msky130_fd_pr__pfet_01v8[id])
 let tail_n = abs(@m.xgm.xtn1.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn2.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn3.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn4.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn5.msky130_fd_pr__pfet_01v8[id] + @m.xgm.xtn6.msky130_fd_pr__pfet_01v8[id])
-let dac_p = @m.xdac.xsp0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp1.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp2.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp3.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp4.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp5.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp6.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsp7.msky130_fd_pr__nfet_01v8[id]
-let dac_n = @m.xdac.xsn0.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn1.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn2.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn3.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn4.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn5.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn6.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xsn7.msky130_fd_pr__nfet_01v8[id]
 let input = v(diff)
-
-* The model adds the DAC back, so the record also carries each side and its DAC switches.
-wrdata transfer.txt input diff_current tail_p tail_n ctlp_current ctln_current dac_p dac_n
+wrdata transfer.txt input diff_current tail_p tail_n
 let points = length(input)
 echo "transfer_points = $&points"
 .endc

@@ -21,7 +21,7 @@ FLOOR_HIGH_HZ = 11.0e3
 
 # Level timing of benches/vco_transfer.sp, which the command passes to the deck
 VCO_START_S = 0.8e-6
-VCO_STEP_S = 1.6e-6
+VCO_STEP_S = 2.4e-6
 VCO_LEVELS = 5
 VCO_SETTLE_S = 0.25e-6
 LEAST_PERIODS = 4
@@ -38,34 +38,33 @@ def polynomial(coefficients, x):
 # Transconductor
 
 def gm_parameters(path):
-    """Cubic fits of the differential and common-mode control currents in uA, DAC taken back out.
+    """Cubic fits of the differential and common-mode control currents in uA, before the DAC.
 
-    gm_transfer holds the DAC at mid code, so each side's current is its record column plus
-    the DAC switches on that side; the model subtracts its own cells again.
+    gm_core_transfer reads each side's current from the transconductor's own devices, pair drain
+    less fixed sink, with the drawn core as its load and its bias.
     """
     try:
         table = transfer.read_transfer(path)
     except transfer.TransferError as error:
-        raise ParameterError(f"gm_transfer: {error}") from None
-    needed = ("ctlp_current", "ctln_current", "dac_p", "dac_n")
-    missing = [name for name in needed if name not in table]
+        raise ParameterError(f"gm_core_transfer: {error}") from None
+    missing = [name for name in ("ctlp_gm", "ctln_gm") if name not in table]
     if missing:
-        raise ParameterError(f"gm_transfer record lacks {', '.join(missing)}")
+        raise ParameterError(f"gm_core_transfer record lacks {', '.join(missing)}")
     try:
         rows = transfer.levels(table)
     except transfer.TransferError as error:
-        raise ParameterError(f"gm_transfer: {error}") from None
+        raise ParameterError(f"gm_core_transfer: {error}") from None
     order = sorted(range(len(table["input"])), key=lambda i: table["input"][i])
     inputs = [row[0] for row in rows]
-    side_p = [1e6 * (table["ctlp_current"][i] + table["dac_p"][i]) for i in order]
-    side_n = [1e6 * (table["ctln_current"][i] + table["dac_n"][i]) for i in order]
+    side_p = [1e6 * table["ctlp_gm"][i] for i in order]
+    side_n = [1e6 * table["ctln_gm"][i] for i in order]
     try:
         difference = transfer.fit_cubic(inputs, [p - n for p, n in zip(side_p, side_n)])
         common = transfer.fit_cubic(inputs, [(p + n) / 2 for p, n in zip(side_p, side_n)])
     except transfer.TransferError as error:
-        raise ParameterError(f"gm_transfer: {error}") from None
+        raise ParameterError(f"gm_core_transfer: {error}") from None
     if difference[1] <= 0:
-        raise ParameterError(f"gm_transfer: differential gain {difference[1]:.4f} uA is not positive")
+        raise ParameterError(f"gm_core_transfer: differential gain {difference[1]:.4f} uA is not positive")
     middle = min(rows, key=lambda row: abs(row[0]))
     parameters = {f"gm_c{k}_ua": value for k, value in enumerate(difference)}
     parameters.update({f"gm_cm{k}_ua": value for k, value in enumerate(common)})

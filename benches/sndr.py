@@ -33,7 +33,7 @@ def block_benches(folder, root):
     first = [
         blockrun.prepare("benches/vco_transfer.sp", folder, "vco_transfer", {"step": step, "start": start}, root),
         blockrun.prepare("benches/vco_noise.sp", folder, "vco_noise", root=root),
-        blockrun.prepare("benches/gm_transfer.sp", folder, "gm_transfer", root=root),
+        blockrun.prepare("benches/gm_core_transfer.sp", folder, "gm_core_transfer", root=root),
         blockrun.prepare("benches/noise.sp", folder, "noise", root=root),
     ]
     results = blockrun.run(first)
@@ -48,7 +48,7 @@ def block_benches(folder, root):
 def parameters(results, folder):
     units = model_params.dac_parameters(results["dac_units"])
     values = dict(units)
-    values.update(model_params.gm_parameters(os.path.join(folder, "gm_transfer", "transfer.txt")))
+    values.update(model_params.gm_parameters(os.path.join(folder, "gm_core_transfer", "transfer.txt")))
     values.update(model_params.ring_parameters(os.path.join(folder, "vco_transfer", "vco_transfer.txt"), units))
     values["ctl_pole_mhz"] = blockrun.figure(results, "vco_noise", "ctl_pole_mhz")
     values.update(model_params.noise_parameters(results["noise"], results["vco_noise"], values["gm_c1_ua"]))

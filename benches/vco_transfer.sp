@@ -15,9 +15,9 @@ xref_diode ref_gate ref_gate aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=
 xref_out iref ref_gate aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Control currents step through five levels from -1.5 to +1.5 times the 1.25 uA of full scale
-* about 4.8 uA, one level every 1.6 us after a 0.8 us start. The rings take opposite levels, as
+* about 4.8 uA, one level every 2.4 us after a 0.8 us start. The rings take opposite levels, as
 * the transconductor drives them.
-.param step=1.6u start=0.8u mid=4.8u fs=1.25u
+.param step=2.4u start=0.8u mid=4.8u fs=1.25u
 ipos_set pos_gate 0 pwl(0 {mid - 1.5*fs} {start + step} {mid - 1.5*fs} {start + step + 10n} {mid - 0.75*fs}
 + {start + 2*step} {mid - 0.75*fs} {start + 2*step + 10n} {mid}
 + {start + 3*step} {mid} {start + 3*step + 10n} {mid + 0.75*fs}
@@ -83,7 +83,7 @@ shell rm -f vco_transfer.txt
 save v(vdda) v(php) v(phn) v(qdp) v(qdn) vmeter_p#branch vmeter_n#branch
 
 * run the five levels from the operating point
-tran 2n 8.8u
+tran 2n 12.8u
 if length(time) < 100
   echo "vco_transfer: the transient stopped early"
   quit 1
