@@ -228,7 +228,26 @@ def ring_timing(time, ph, qd, threshold, start, stop):
     return timing
 
 
+def shared_curvature_fit(points, curvature):
+    """Offset and slope of one ring about its middle level with the pair's k2 and k3 held."""
+    points = sorted(points)
+    center = points[len(points) // 2][0]
+    k2, k3 = curvature
+    xs = [current - center for current, _ in points]
+    ys = [frequency - k2 * x ** 2 - k3 * x ** 3 for x, (_, frequency) in zip(xs, points)]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    return center, (mean_y - slope * mean_x, slope, k2, k3)
+
+
 def ring_parameters(path, units):
+    """Each ring's timing, free-running frequency and gain, and the pair's curvature.
+
+    The transient moves each level's frequency by a few tenths of a percent, which leaves the
+    curvature of one ring uncertain by about a quarter. The pair therefore shares the mean of
+    the two rings' k2 and k3, so that a difference of that noise does not read as HD2, and
+    each ring keeps its own f0 and k1.
+    """
     columns = read_columns(path, ("time", "v(vdda)", "v(php)", "v(qdp)", "v(phn)", "v(qdn)"))
     threshold = columns["v(vdda)"][-1] / 2
     middle = VCO_LEVELS // 2
@@ -239,8 +258,11 @@ def ring_parameters(path, units):
         timing = ring_timing(columns["time"], columns[f"v(ph{side})"], columns[f"v(qd{side})"], threshold, start, stop)
         for name, value in zip(("duty", "tap_lag", "tap_duty"), timing):
             parameters[f"ring_{side}_{name}"] = value
-    for side, points in ring_levels(path, units).items():
-        center, (f0, k1, k2, k3) = ring_fit(points)
+    levels = ring_levels(path, units)
+    own = {side: ring_fit(points)[1] for side, points in levels.items()}
+    curvature = tuple((own["p"][k] + own["n"][k]) / 2 for k in (2, 3))
+    for side, points in levels.items():
+        center, (f0, k1, k2, k3) = shared_curvature_fit(points, curvature)
         for index, (current, frequency) in enumerate(points):
             parameters[f"ring_{side}_level{index}_ua"] = current
             parameters[f"ring_{side}_level{index}_mhz"] = frequency
@@ -250,6 +272,8 @@ def ring_parameters(path, units):
             f"ring_{side}_k1_mhz_per_ua": k1,
             f"ring_{side}_k2_mhz_per_ua2": k2,
             f"ring_{side}_k3_mhz_per_ua3": k3,
+            f"ring_{side}_own_k2_mhz_per_ua2": own[side][2],
+            f"ring_{side}_own_k3_mhz_per_ua3": own[side][3],
         })
     return parameters
 

@@ -15,7 +15,7 @@ sleep ───►│ mirror │  │                                           
           └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The real-number model, the logic's own verification and its OpenROAD flow are not built yet.
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The real-number model runs the loop logic around block-bench parameters of each corner and sample, and carries the SNDR rows and the agreement row (the Real-number model notes). The logic's own verification and its OpenROAD flow are not built yet.
 
 ## Results
 
@@ -80,6 +80,8 @@ Other targets, each recorded rather than run in CI:
 | `make crossings` | the shortest block benches at the crossings of the specification's ranges | doc/crossings.md |
 | `make synth-rtl` | maps the logic onto sky130_fd_sc_hd with Yosys | doc/loop_model.md |
 | `make speed` | times the convert bench at tt | below |
+| `make sndr` | the sndr bench at tt: block benches, then the model over 2^17 samples | Real-number model notes |
+| `make agreement` | the agreement bench at tt: the whole channel and the model at 10, 50 and 90% FS | Real-number model notes |
 
 ## Layout of the project
 
@@ -88,8 +90,8 @@ Other targets, each recorded rather than run in CI:
 | blocks/ | ustov_gm, ustov_dac, ustov_vco, ustov_buf and ustov_bias, one SPICE subcircuit a file, ustov_core and ustov_channel |
 | layout/ | the Magic Tcl script that draws ustov_core, and the script that renders its picture |
 | rtl/ | the loop logic, one module a file, and its cosimulation top |
-| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py) and measurement code (measure.py, transfer.py); corners/ holds corner files for hand runs |
-| model/ | the loop model: the RTL around a real-number VCO pair and DAC, and its sweep |
+| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py), measurement code (measure.py, transfer.py, spectrum.py) and the model's commands (sndr.py, agreement.py, with model_params.py and blockrun.py); corners/ holds corner files for hand runs |
+| model/ | the loop model (the RTL around a real-number VCO pair and DAC) with its sweep, and the channel model with its testbench |
 | mk/ | make fragments and the configurations of the record runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the logic test, test cases and the planted faults |

@@ -42,7 +42,7 @@ benches/sndr.py and benches/agreement.py run these decks through ngspice, at mos
 |---|---|---|
 | gm_c*, gm_cm*, gm_tail_* | benches/gm_core_transfer.sp (the drawn core as load and bias, DAC at mid code) | each side's pair drain less its fixed sink, over ±90% FS in 73 points; cubic least-squares fits of the difference and the mean (benches/transfer.py); tails at mid-scale |
 | dac_unit_ua_* | benches/dac_units.sp (extracted core, both control nodes held at the ctl_v that vco_noise prints) | each cell moved onto ctlp alone, read from both held nodes |
-| ring_* | benches/vco_transfer.sp (extracted core, bias, four buffers and the logic's flip-flop loads) | five control currents from 2.93 to 6.68 µA from PMOS mirrors, one every 2.4 µs; each ring's frequency from a line through its edge times in the last 2.15 µs of each level, its net current as the metered feed less its four DAC cells; cubic fit about the middle level; duty and tap timing at the middle level |
+| ring_* | benches/vco_transfer.sp (extracted core, bias, four buffers and the logic's flip-flop loads) | five control currents from 2.93 to 6.68 µA from PMOS mirrors, one every 2.4 µs; each ring's frequency from a line through its edge times in the last 2.15 µs of each level, its net current as the metered feed less its four DAC cells; cubic fit about the middle level, k2 and k3 shared by the pair; duty and tap timing at the middle level |
 | ctl_pole_mhz | benches/vco_noise.sp | printed as ctl_pole_mhz |
 | noise_* | benches/noise.sp and benches/vco_noise.sp | see below |
 
@@ -81,6 +81,6 @@ FAULT
 ## Limits of the model
 
 - Each deck draws its own mismatch, so under mismatch the transconductor, the cells and the rings are each a fair sample of their own block, not the same devices in one circuit.
-- The rings' frequencies come from a transient whose period moves by about 3% from one cycle to the next with the simulator's step, so a level's frequency is good to a few tenths of a percent and the curvature terms carry that error. The fit through five levels smooths it.
+- The rings' frequencies come from a transient whose period moves by about 3% from one cycle to the next with the simulator's step, so a level's frequency is good to a few tenths of a percent. That leaves one ring's k2 and k3 uncertain by about a quarter, and a difference between the two rings' k2 of that size reads as HD2 near −63 dBc at ff_1v98_85c. The pair therefore shares the mean of the two fits' k2 and k3 (each ring's own fit is kept in the parameter file as ring_p_own_k2_mhz_per_ua2 and so on), and the model carries no HD2 from a curvature mismatch, under mismatch either.
 - The transconductor's output conductance is taken at the control voltage of the mid code, and the DAC cells at the typical control voltage of the corner.
 - The ring model has no phase noise of its own beyond the control-path noise, and its buffers have no delay.
