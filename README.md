@@ -43,7 +43,10 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
-| sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
+| sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.47 | 70.16 | 70.13 | ≥ 68 | model, core extracted | met, not yet in CI |
+| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | 71.62, 71.12 (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
+| sndr_stretch | the same (dB) | 71.47 | 70.16 | 70.13 | ≥ 72, stretch | model | missed |
+| model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 2.72 | — | — | ≤ 1, tt only | model against extracted | missed, pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
 
 The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.

@@ -70,13 +70,36 @@ You can run it at typical with `make sndr`, or at any corner with `signoff sim s
 
 ## Results
 
-FIGURES
+Each figure below comes from one `signoff sim signoff/ustov.toml BENCH --corner CORNER --samples 0 --out build/sim_NAME` run on this code, outside CI, on a machine shared with a CI run, with the drawn core extracted and the transconductor, buffers and bias on their schematics. HD2 and HD3 were read from the same record with a Hann-windowed FFT. CPU seconds add up ngspice, the compiler and Icarus for one run.
+
+| Run folder | Corner | sndr_db | sndr_record_db | Noise in band (model) | HD2, HD3 (dBc) | CPU s |
+|---|---|---|---|---|---|---|
+| build/sim_sndr | tt | 71.47 | 73.72 | 34.4 µVrms | −85.6, −85.9 | 254 |
+| build/sim_sndr_ss | ss_1v62_0c | 70.16 | 72.35 | 39.4 µVrms | −84.8, −81.4 | 250 |
+| build/sim_sndr_ff | ff_1v98_85c | 70.13 | 71.09 | 28.5 µVrms | −87.5, −73.1 | 255 |
+
+Under mismatch, `signoff sim signoff/ustov.toml sndr --corner tt --samples 2 -j 2 --out build/sim_sndr_mm` read 71.62 dB in sample 1 and 71.12 dB in sample 2, and 71.47 dB again in its typical run, the same figure as build/sim_sndr. The other six of the row's eight samples were not run. In sample 1 the rings' free-running frequencies differ by 1.9% and the cells run from 0.2503 to 0.2545 µA, and the record's HD2 rises to −80 dBc.
+
+The worst corner reads 70.13 dB against the specification's 68 dB, close to the 69.5 dB that the plan's budget expects, and misses the 72 dB stretch at every corner. At tt and ss the noise sets the figure: the record alone reads 72.3 to 73.7 dB, and the noise from 0.5 to 19 Hz, which the .noise terms add, takes about 2.2 dB off. At ff the model's HD3 of −73 dBc comes from the rings' shared k3 (−0.032 MHz/µA³ there, the mean of −0.019 and −0.046), which carries the transient's error (Limits of the model), while the transconductor's own cubic gives about −81 dBc.
+
+The Icarus run of 131,161 µs takes about 190 of the 250 CPU seconds, and the block decks about 60 (vco_transfer about 25).
+
+`signoff sim signoff/ustov.toml agreement --corner tt --samples 0 --out build/sim_agreement` reads model_error_pct_fs = 2.72% FS against the 1% limit, so the row is missed. It took 656 CPU s, 240 s of wall time with the three transistor runs at once.
+
+| Level | Transistors | Model | Difference (% FS) |
+|---|---|---|---|
+| 10% FS | 2.1375 | 2.0110 | −2.72 |
+| 50% FS | 3.9904 | 3.9904 | 0.00 |
+| 90% FS | 5.8574 | 5.9618 | +2.25 |
+| span over ±FS (codes) | 4.6498 | 4.9384 | |
+
+The model's span is 6.2% above the transistors' while the middle level agrees, so the model's gain, not its offset, is off. The cause is not found yet (failure note "The model's span is about 6% above the transistors'").
 
 ## Planted fault
 
 tests/faults/gm_degeneration_short.patch draws the six degeneration segments at a tenth of their length (l = 9.8 instead of 98). gm_transfer's cubic term carries the transconductor's distortion into the model, and the [[fault]] entry expects the sndr row to fail.
 
-FAULT
+On a patched copy, `signoff sim signoff/ustov.toml sndr --corner tt --samples 0 --out build/sim_sndr_fault` read 12.87 dB, so the row fails. With a tenth of the degeneration, gm_core_transfer gives c1 = 14.3 µA and c3 = −3.36 µA (c3/c1 = −0.235), against 2.38 µA and −0.0016 µA. The gain is six times the design's, so the −6 dBFS tone overloads the loop and the code sits at 0 or at 7 and 8 for most of the record. The figure therefore fails by overload rather than by the −45 dBc of HD3 that a cubic alone would give.
 
 ## Limits of the model
 
