@@ -68,14 +68,12 @@ def run_model(binary, folder, params_path, seed, record, **case):
     """Run the model testbench once, failing on a non-zero exit or a missing end line."""
     arguments = [f"+{name}={value}" for name, value in case.items()]
     command = ["vvp", "-n", binary, f"+ustov_params={params_path}", f"+ustov_seed={seed}", f"+record={record}"]
-    started = time.process_time()
     with open(os.path.join(folder, f"{os.path.splitext(os.path.basename(record))[0]}.log"), "w") as log:
         completed = subprocess.run(command + arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(log.name) as handle:
         text = handle.read()
-    if completed.returncode != 0 or "model run ended" not in text:
+    if completed.returncode != 0 or "model run ended" not in text or "ERROR" in text:
         raise blockrun.RunError(f"model run failed (exit {completed.returncode}), see {log.name}")
-    return time.process_time() - started
 
 
 def main():
