@@ -67,9 +67,14 @@ xdpp dqp qdp vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19
 xdnn dqn qdn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdpn dqn qdn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
-* estimated wire loads outside the core
+* estimated wire loads outside the core, as the channel carries them
+* The ring outputs carry the channel's 3 fF too, because a few fF on a ring node moves K by percents.
 cwp ctlp 0 20f
 cwn ctln 0 20f
+cwop outp 0 3f
+cwoq qp 0 3f
+cwon outn 0 3f
+cwnq qn 0 3f
 cwhp php 0 6f
 cwhn phn 0 6f
 cwqp qdp 0 6f
