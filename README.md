@@ -43,10 +43,10 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
-| sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.47 | 70.16 | 70.13 | ≥ 68 | model, core extracted | met, not yet in CI |
-| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | 71.62, 71.12 (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
-| sndr_stretch | the same (dB) | 71.47 | 70.16 | 70.13 | ≥ 72, stretch | model | missed |
-| model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 2.72 | — | — | ≤ 1, tt only | model against extracted | missed, pending |
+| sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model, core extracted | met, not yet in CI |
+| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | MM (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
+| sndr_stretch | the same (dB) | 71.32 | 69.90 | 72.76 | ≥ 72, stretch | model | missed at tt and ss |
+| model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 0.32 | — | — | ≤ 1, tt only | model against extracted | met, not yet in CI |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
 
 The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
@@ -102,4 +102,4 @@ Other targets, each recorded rather than run in CI:
 
 ## Speed and CI time
 
-The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.
+The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run. The model's benches, not yet in a CI run, add about 4,100 CPU seconds: the sndr command takes 240 to 285 CPU seconds a run (measured outside CI) and runs 11 times (three corners and eight samples) plus three times for its planted fault, and the agreement command takes about 640.

@@ -42,7 +42,7 @@ benches/sndr.py and benches/agreement.py run these decks through ngspice, at mos
 |---|---|---|
 | gm_c*, gm_cm*, gm_tail_* | benches/gm_core_transfer.sp (the drawn core as load and bias, DAC at mid code) | each side's pair drain less its fixed sink, over ±90% FS in 73 points; cubic least-squares fits of the difference and the mean (benches/transfer.py); tails at mid-scale |
 | dac_unit_ua_* | benches/dac_units.sp (extracted core, both control nodes held at the ctl_v that vco_noise prints) | each cell moved onto ctlp alone, read from both held nodes |
-| ring_* | benches/vco_transfer.sp (extracted core, bias, four buffers and the logic's flip-flop loads) | five control currents from 2.93 to 6.68 µA from PMOS mirrors, one every 2.4 µs; each ring's frequency from a line through its edge times in the last 2.15 µs of each level, its net current as the metered feed less its four DAC cells; cubic fit about the middle level, k2 and k3 shared by the pair; duty and tap timing at the middle level |
+| ring_* | benches/vco_transfer.sp (extracted core, bias, four buffers, the logic's flip-flop loads and the channel's wire estimates on the ring outputs) | five control currents from 2.93 to 6.68 µA from PMOS mirrors, one every 2.4 µs; each ring's frequency from a line through its edge times in the last 2.15 µs of each level, its net current as the metered feed less its four DAC cells; cubic fit about the middle level, k2 and k3 shared by the pair; duty and tap timing at the middle level |
 | ctl_pole_mhz | benches/vco_noise.sp | printed as ctl_pole_mhz |
 | noise_* | benches/noise.sp and benches/vco_noise.sp | see below |
 
@@ -74,36 +74,36 @@ Each figure below comes from one `signoff sim signoff/ustov.toml BENCH --corner 
 
 | Run folder | Corner | sndr_db | sndr_record_db | Noise in band (model) | HD2, HD3 (dBc) | CPU s |
 |---|---|---|---|---|---|---|
-| build/sim_sndr | tt | 71.47 | 73.72 | 34.4 µVrms | −85.6, −85.9 | 254 |
-| build/sim_sndr_ss | ss_1v62_0c | 70.16 | 72.35 | 39.4 µVrms | −84.8, −81.4 | 250 |
-| build/sim_sndr_ff | ff_1v98_85c | 70.13 | 71.09 | 28.5 µVrms | −87.5, −73.1 | 255 |
+| build/sim_sndr | tt | 71.32 | 73.46 | 34.4 µVrms | −85.7, −82.4 | 248 |
+| build/sim_sndr_ss | ss_1v62_0c | 69.90 | 71.93 | 39.4 µVrms | −84.9, −78.7 | 238 |
+| build/sim_sndr_ff | ff_1v98_85c | 72.76 | 74.74 | 28.5 µVrms | −87.7, −82.5 | 248 |
 
-Under mismatch, `signoff sim signoff/ustov.toml sndr --corner tt --samples 2 -j 2 --out build/sim_sndr_mm` read 71.62 dB in sample 1 and 71.12 dB in sample 2, and 71.47 dB again in its typical run, the same figure as build/sim_sndr. The other six of the row's eight samples were not run. In sample 1 the rings' free-running frequencies differ by 1.9% and the cells run from 0.2503 to 0.2545 µA, and the record's HD2 rises to −80 dBc.
+MISMATCH
 
-The worst corner reads 70.13 dB against the specification's 68 dB, close to the 69.5 dB that the plan's budget expects, and misses the 72 dB stretch at every corner. At tt and ss the noise sets the figure: the record alone reads 72.3 to 73.7 dB, and the noise from 0.5 to 19 Hz, which the .noise terms add, takes about 2.2 dB off. At ff the model's HD3 of −73 dBc comes from the rings' shared k3 (−0.032 MHz/µA³ there, the mean of −0.019 and −0.046), which carries the transient's error (Limits of the model), while the transconductor's own cubic gives about −81 dBc.
+The worst corner, ss_1v62_0c, reads 69.90 dB against the specification's 68 dB, close to the 69.5 dB that the plan's budget expects. The 72 dB stretch is missed at tt and ss and met at ff. Noise sets the figure at every corner: the record alone reads 71.9 to 74.7 dB, and the noise from 0.5 to 19 Hz, which the .noise terms add, takes about 2 dB off. The largest distortion term is HD3 at ss (−78.7 dBc), where the transconductor's own cubic gives about −82 dBc (its gm_hd3 row) and the rings' shared k3 the rest. Note that k3 carries the transient's error (Limits of the model): at ff the two rings' own fits read −0.0016 and +0.018 MHz/µA³.
 
 The Icarus run of 131,161 µs takes about 190 of the 250 CPU seconds, and the block decks about 60 (vco_transfer about 25).
 
-`signoff sim signoff/ustov.toml agreement --corner tt --samples 0 --out build/sim_agreement` reads model_error_pct_fs = 2.72% FS against the 1% limit, so the row is missed. It took 656 CPU s, 240 s of wall time with the three transistor runs at once.
+`signoff sim signoff/ustov.toml agreement --corner tt --samples 0 --out build/sim_agreement3` reads model_error_pct_fs = 0.32% FS against the 1% limit, so the row is met. It took 636 CPU s, 231 s of wall time with the three transistor runs at once.
 
 | Level | Transistors | Model | Difference (% FS) |
 |---|---|---|---|
-| 10% FS | 2.1375 | 2.0110 | −2.72 |
-| 50% FS | 3.9904 | 3.9904 | 0.00 |
-| 90% FS | 5.8574 | 5.9618 | +2.25 |
-| span over ±FS (codes) | 4.6498 | 4.9384 | |
+| 10% FS | 2.1375 | 2.1243 | −0.28 |
+| 50% FS | 3.9904 | 3.9949 | +0.09 |
+| 90% FS | 5.8574 | 5.8721 | +0.32 |
+| span over ±FS (codes) | 4.6498 | 4.6847 | |
 
-The model's span is 6.2% above the transistors' while the middle level agrees, so the model's gain, not its offset, is off. The cause is not found yet (failure note "The model's span is about 6% above the transistors'").
+Before the VCO transfer deck carried the channel's ring output loads, the model's span was 4.94 codes and the figure 2.72% FS (failure note "The model's rings ran without the channel's output wire loads").
 
 ## Planted fault
 
 tests/faults/gm_degeneration_short.patch draws the six degeneration segments at a tenth of their length (l = 9.8 instead of 98). gm_transfer's cubic term carries the transconductor's distortion into the model, and the [[fault]] entry expects the sndr row to fail.
 
-On a patched copy, `signoff sim signoff/ustov.toml sndr --corner tt --samples 0 --out build/sim_sndr_fault` read 12.87 dB, so the row fails. With a tenth of the degeneration, gm_core_transfer gives c1 = 14.3 µA and c3 = −3.36 µA (c3/c1 = −0.235), against 2.38 µA and −0.0016 µA. The gain is six times the design's, so the −6 dBFS tone overloads the loop and the code sits at 0 or at 7 and 8 for most of the record. The figure therefore fails by overload rather than by the −45 dBc of HD3 that a cubic alone would give.
+On a patched copy, `signoff sim signoff/ustov.toml sndr --corner tt --samples 0 --out build/sim_sndr_fault` read 13.38 dB, so the row fails. With a tenth of the degeneration, gm_core_transfer gives c1 = 14.3 µA and c3 = −3.36 µA (c3/c1 = −0.235), against 2.38 µA and −0.0016 µA. The gain is six times the design's, so the −6 dBFS tone overloads the loop and the code sits at 0 or at 7 and 8 for most of the record. The figure therefore fails by overload rather than by the −45 dBc of HD3 that a cubic alone would give.
 
 ## Limits of the model
 
 - Each deck draws its own mismatch, so under mismatch the transconductor, the cells and the rings are each a fair sample of their own block, not the same devices in one circuit.
-- The rings' frequencies come from a transient whose period moves by about 3% from one cycle to the next with the simulator's step, so a level's frequency is good to a few tenths of a percent. That leaves one ring's k2 and k3 uncertain by about a quarter, and a difference between the two rings' k2 of that size reads as HD2 near −63 dBc at ff_1v98_85c. The pair therefore shares the mean of the two fits' k2 and k3 (each ring's own fit is kept in the parameter file as ring_p_own_k2_mhz_per_ua2 and so on), and the model carries no HD2 from a curvature mismatch, under mismatch either.
+- The rings' frequencies come from a transient whose period moves by about 3% from one cycle to the next with the simulator's step, so a level's frequency is good to a few tenths of a percent. That leaves one ring's k2 and k3 uncertain by about a quarter, and a difference between the two rings' k2 of that size read as HD2 near −63 dBc at ff_1v98_85c in an earlier run. The pair therefore shares the mean of the two fits' k2 and k3 (each ring's own fit is kept in the parameter file as ring_p_own_k2_mhz_per_ua2 and so on), and the model carries no HD2 from a curvature mismatch, under mismatch either.
 - The transconductor's output conductance is taken at the control voltage of the mid code, and the DAC cells at the typical control voltage of the corner.
 - The ring model has no phase noise of its own beyond the control-path noise, and its buffers have no delay.

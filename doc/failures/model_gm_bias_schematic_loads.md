@@ -12,4 +12,4 @@ gm_transfer loads the transconductor with the schematic ustov_dac and ustov_vco,
 
 The model takes the transconductor from benches/gm_core_transfer.sp, the same sweep with the drawn core as its load and its bias, reading each side's current from the transconductor's own devices. gm_transfer and its row are unchanged. The other block benches that run the front end on the schematic DAC (gm_op, noise, vco_noise, bias_start) run the bias at the lower current too, which this change does not touch.
 
-This did not close the agreement row (Results in the model notes): the model's span stays about 4% above the transistors' at tt.
+This alone did not close the agreement row; the missing ring output loads did (failure note "The model's rings ran without the channel's output wire loads").
