@@ -44,7 +44,7 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
 | sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model, core extracted | met, not yet in CI |
-| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | MM (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
+| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | 71.87, 71.23 (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
 | sndr_stretch | the same (dB) | 71.32 | 69.90 | 72.76 | ≥ 72, stretch | model | missed at tt and ss |
 | model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 0.32 | — | — | ≤ 1, tt only | model against extracted | met, not yet in CI |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | logic verification and flow | — | — | — | | | not built, pending |
