@@ -97,7 +97,7 @@ Before the VCO transfer deck carried the channel's ring output loads, the model'
 
 ## Planted fault
 
-tests/faults/gm_degeneration_short.patch draws the six degeneration segments at a tenth of their length (l = 9.8 instead of 98). gm_transfer's cubic term carries the transconductor's distortion into the model, and the [[fault]] entry expects the sndr row to fail.
+tests/faults/gm_degeneration_short.patch draws the six degeneration segments at a tenth of their length (l = 9.8 instead of 98). gm_core_transfer's cubic term carries the transconductor's distortion into the model, and the [[fault]] entry expects the sndr row to fail.
 
 On a patched copy, `signoff sim signoff/ustov.toml sndr --corner tt --samples 0 --out build/sim_sndr_fault` read 13.38 dB, so the row fails. With a tenth of the degeneration, gm_core_transfer gives c1 = 14.3 µA and c3 = −3.36 µA (c3/c1 = −0.235), against 2.38 µA and −0.0016 µA. The gain is six times the design's, so the −6 dBFS tone overloads the loop and the code sits at 0 or at 7 and 8 for most of the record. The figure therefore fails by overload rather than by the −45 dBc of HD3 that a cubic alone would give.
 
