@@ -15,7 +15,7 @@ sleep ───►│ mirror │  │                                           
           └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The loop logic has a self-checking bench and a reset test in Icarus, around real-number rings and DAC (notes Logic benches). The logic goes through the kit's stock OpenROAD flow by one script (flow/run.sh, doc/flow.md). The real-number model for chip simulation is not built yet.
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The loop logic has a self-checking bench and a reset test in Icarus, around real-number rings and DAC (notes Logic benches). The logic goes through the kit's stock OpenROAD flow by one script (flow/run.sh, doc/flow.md). The real-number model runs the loop logic around block-bench parameters of each corner and sample, and carries the SNDR rows and the agreement row (the Real-number model notes).
 
 ## Results
 
@@ -43,9 +43,12 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
-| sndr, sndr_mismatch, sndr_stretch, model_agreement | on the model | — | — | — | | | not built, pending |
+| sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model, core extracted | met, not yet in CI |
+| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | 71.87, 71.23 (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
+| sndr_stretch | the same (dB) | 71.32 | 69.90 | 72.76 | ≥ 72, stretch | model | missed at tt and ss |
+| model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 0.32 | — | — | ≤ 1, tt only | model against extracted | met, not yet in CI |
 | logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset, at tt only (`signoff sim` at 12:23 UTC, not yet in a CI run) | 0, 0 | — | — | 0, 0 | real-number rings and DAC | met |
-| flow_route, flow_setup, flow_hold | logic flow | — | — | — | | | not built, pending |
+| flow_route, flow_setup, flow_hold | route violations, worst setup and hold slack (ns), `signoff sim` outside CI | 0, 25.51, 0.092 | — | — | 0, ≥ 0, ≥ 0 | sky130hd flow, slow and fast Liberty | met, not yet in CI |
 
 The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The planted logic fault, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch), came after those runs: on a patched copy, `signoff sim` of the logic bench at 12:23 UTC read nine failing cases and missed logic_bench. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
@@ -81,6 +84,8 @@ Other targets, each recorded rather than run in CI:
 | `make crossings` | the shortest block benches at the crossings of the specification's ranges | doc/crossings.md |
 | `make synth-rtl` | maps the logic onto sky130_fd_sc_hd with Yosys | doc/loop_model.md |
 | `make speed` | times the convert bench at tt | below |
+| `make sndr` | the sndr bench at tt: block benches, then the model over 2^17 samples | Real-number model notes |
+| `make agreement` | the agreement bench at tt: the whole channel and the model at 10, 50 and 90% FS | Real-number model notes |
 
 `make flow` runs the flow bench's script, flow/run.sh, outside signoff with build/flow as its run folder (doc/flow.md).
 
@@ -92,8 +97,8 @@ Other targets, each recorded rather than run in CI:
 | layout/ | the Magic Tcl script that draws ustov_core, and the script that renders its picture |
 | rtl/ | the loop logic, one module a file, and its cosimulation top |
 | flow/ | the loop logic's flow script, its configuration and constraints for the stock OpenROAD flow, and the reader of its figures |
-| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py) and measurement code (measure.py, transfer.py); corners/ holds corner files for hand runs |
-| model/ | the loop model: the RTL around a real-number VCO pair and DAC, and its sweep |
+| benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py), measurement code (measure.py, transfer.py, spectrum.py) and the model's commands (sndr.py, agreement.py, with model_params.py and blockrun.py); corners/ holds corner files for hand runs |
+| model/ | the loop model (the RTL around a real-number VCO pair and DAC) with its sweep, and the channel model with its testbench |
 | mk/ | make fragments and the configurations of the record runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and of the logic benches, the logic bench and reset test, test cases and the planted faults |
@@ -101,4 +106,4 @@ Other targets, each recorded rather than run in CI:
 
 ## Speed and CI time
 
-The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.
+The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run. The model's benches, not yet in a CI run, add about 4,100 CPU seconds: the sndr command takes 240 to 285 CPU seconds a run (measured outside CI) and runs 11 times (three corners and eight samples) plus three times for its planted fault, and the agreement command takes about 640.
