@@ -10,27 +10,29 @@ runs the three corners through mk/transfer.toml and writes build/transfer/CORNER
 
 ## Results
 
-One run of `make -j3 transfer`, started 2026-12-25 at 05:58 UTC and finished at 06:37 UTC, with the input pair at w=256 l=8. It was not run again after the pair went to w=256 l=16, which moved gm_hd3 from −91.39 to −82.23 dBc at ss_1v62_0c and by less than 0.2 dB at tt and ff_1v98_85c (Front end, section Attempts).
+One run of `make -j3 transfer`, started 2026-12-25 at 13:12 UTC and finished at 13:44 UTC, with the input pair at w=256 l=16 and the drawn core extracted, the design of the CI run of 12:15 UTC. Each corner's figures are in build/transfer/CORNER/spec/transfer/CORNER/post.log of that run.
 
 | Level (% FS) | tt | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| −90 | 1.8838 | 2.2110 | 1.5721 |
-| −67.5 | 2.4169 | 2.6625 | 2.1838 |
-| −45 | 2.9434 | 3.1110 | 2.7699 |
-| −22.5 | 3.4721 | 3.5588 | 3.4015 |
-| 0 | 4.0022 | 4.0096 | 4.0037 |
-| +22.5 | 4.5287 | 4.4471 | 4.5875 |
-| +45 | 5.0684 | 4.8926 | 5.2191 |
-| +67.5 | 5.5735 | 5.3434 | 5.7912 |
-| +90 | 6.1000 | 5.7831 | 6.3963 |
+| −90 | 1.8993 | 2.2176 | 1.5897 |
+| −67.5 | 2.4228 | 2.6713 | 2.2022 |
+| −45 | 2.9632 | 3.1199 | 2.7801 |
+| −22.5 | 3.4860 | 3.5603 | 3.3882 |
+| 0 | 4.0000 | 3.9963 | 3.9772 |
+| +22.5 | 4.5213 | 4.4522 | 4.6118 |
+| +45 | 5.0434 | 4.8956 | 5.1831 |
+| +67.5 | 5.5669 | 5.3338 | 5.7676 |
+| +90 | 6.0963 | 5.7787 | 6.3853 |
 
 | Figure | tt | ss_1v62_0c | ff_1v98_85c | Budget |
 |---|---|---|---|---|
-| span (codes over ±FS) | 4.685 | 3.969 | 5.360 | |
-| end-point deviation of the level means (% FS) | 0.479 | 0.315 | 0.538 | ≤ 0.25 |
-| worst single window (% FS) | 0.628 | 0.417 | 0.875 | |
-| c3/c1 | −0.00642 | +0.00327 | −0.00622 | |
-| HD2 (dBc) | −56.33 | −58.43 | −55.36 | |
-| HD3 (dBc) | −67.92 | −73.81 | −68.20 | ≤ −76 |
+| span (codes over ±FS) | 4.6634 | 3.9567 | 5.3284 | |
+| end-point deviation of the level means (% FS) | 0.3153 | 0.3020 | 0.4657 | ≤ 0.25 |
+| worst single window (% FS) | 0.5519 | 0.5807 | 0.7072 | |
+| c3/c1 | 0.012491 | 0.003942 | −0.001938 | |
+| HD2 (dBc) | −61.29 | −60.99 | −69.81 | |
+| HD3 (dBc) | −62.17 | −72.18 | −78.33 | ≤ −76 |
 
-Both budgets are missed at every corner. The record cannot tell a bend of the transfer from the window's quantization floor. Its five window positions overlap, so each level mean is close to one window, whose floor is 0.25 to 0.32% FS at these K (loop model note). An error of that size at one level of nine already reads as an HD2 near −56 dBc, and an odd pattern of such errors as an HD3 near −68 dBc, which is what the table shows. The transconductor alone, which the gm_transfer bench reads without the loop, gives −80.8 dBc or better at the three corners, and the VCO pair and DAC are reduced by the loop's 1 + 2d. To resolve −76 dBc this record needs level means over many more windows, that is several hundred microseconds a level, or a phase-averaged mean of several resets a level; neither was run.
+Both budgets are missed at tt and ss_1v62_0c, and the deviation at ff_1v98_85c, where HD3 meets its budget. The record cannot tell a bend of the transfer from the window's quantization floor. Its five window positions overlap, so each level mean is close to one window, whose floor is 0.25 to 0.32% FS at these K (loop model note). An error of that size at one level of nine already reads as an HD2 near −60 dBc, and an odd pattern of such errors as an HD3 between −62 and −78 dBc, which is what the table shows. The transconductor alone, which the gm_transfer bench reads without the loop, gives −80.67 dBc or better at the three corners (CI run of 12:15 UTC), and the VCO pair and DAC are reduced by the loop's 1 + 2d. The model's SNDR record, which averages over 2^17 samples instead of one window, reads HD3 directly (Real-number model, section Results). To resolve −76 dBc this record needs level means over many more windows, that is several hundred microseconds a level, or a phase-averaged mean of several resets a level; neither was run.
+
+The earlier run of 05:58 UTC, with the pair at w=256 l=8, read end-point deviations of 0.479, 0.315 and 0.538% FS and HD3 of −67.92, −73.81 and −68.20 dBc at tt, ss_1v62_0c and ff_1v98_85c. The level means moved by up to 0.027 codes between the two runs (0.50% FS, at mid-scale at ff_1v98_85c), which is the size of the window's floor rather than of the pair's change.
