@@ -15,6 +15,7 @@ include mk/transfer.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/curves.mk
 
 deps:
 	bash scripts/install-deps.sh

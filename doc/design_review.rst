@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
 
-Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 10:51 UTC (the same figures as a run of the same benches and circuits at 10:01 UTC; a later change to the wake measurement's reading of unsettled records touches none of them), with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
+Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 13:57 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics; its transistor figures are the same as in the CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. Model figures come from the sndr and agreement benches of that run, whose block benches run at the same corner and sample. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
 
 Severity: **high** breaks a specification row, **medium** eats a budget or hides a fault from a bench, **low** costs margin only.
 
@@ -20,7 +20,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The modulo-64 error read unsigned: −1 read as 63, so at −FS with K 20 to 30% high the loop slipped 64 counts and read near +FS.
      - high
      - The error is integrated in quarter counts in a register that saturates at −32 and +92 and never wraps, and the DCO word is that error clamped to 0 to 15.00 (C2).
-     - The logic bench (``make test-rtl``, row logic_bench, met with 83 cases passed in ``signoff sim`` at 12:23 UTC) drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
+     - The logic bench (row logic_bench, CI run: 83 cases, 0 failures, met) drives the error through both saturation limits, DIN through 0 and 15.00 and the quarter counts through their wrap: passes. Recovery row, CI run: 201, 33 and 183 samples at tt, ss and ff, missed at tt and ff on the idle pattern of the settled code, not on the error register (doc/failures/recovery_wander_fast.md), listed in signoff/pending after three recorded attempts.
    * - R2
      - Counting edges of the ORed eigen rates merged fm/2 and fm/4 pulses on adjacent cycles, so words 9..15 counted 7, 6 … 1.
      - high
@@ -45,7 +45,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The transconductor's sign was inverted, so the code fell as the input rose.
      - high
      - The drains are crossed (vinp device into ctln).
-     - step_uniformity goes negative for a falling code (tests/test_measure.py): passes. Planted fault tests/faults/gm_drains_uncrossed.patch, CI run: caught by the vco_span row. model_agreement: not built.
+     - step_uniformity goes negative for a falling code (tests/test_measure.py): passes. Planted fault tests/faults/gm_drains_uncrossed.patch, CI run: caught by the vco_span row. model_agreement, CI run: 0.3163% FS at tt, met, so the model and the transistors agree on the sign and the gain.
    * - R7
      - Sleep left iref and some nodes undefined.
      - high
@@ -85,7 +85,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - VCO control-path 1/f noise capped SNDR near 61.5 dB: the first cut's diodes alone gave 117 µVrms at tt.
      - high
      - Unstarved pull-ups, and the diode and starving devices as native NMOS units (nfet_05v0_nvt w=1.114 l=20), strongly inverted at ctl, so their 1/f noise is set by length. An lvt path would have needed about 14 pF on ctl and a 0.75 MHz pole. This departs from the plan's block table (nfet_01v8_lvt diode) and from the specification's wording "on the kit's 1.8 V devices" for the first channel; the device is the kit's, run inside its ratings at 1.8 V.
-     - vco_noise project row (at most 35 µVrms), CI run: 23.46, 27.02 and 18.80 µVrms, met, with each group printed. The model, which takes it into sndr, is not built.
+     - vco_noise project row (at most 35 µVrms), CI run: 23.46, 27.02 and 18.80 µVrms, met, with each group printed. The model takes it into sndr as current noise at the control nodes, with a 1/f and a white term fitted to .noise (doc/model.md); sndr, CI run: 71.32, 69.90 and 72.76 dB, met.
    * - R12
      - Sleep left the reference current flowing into the iref pin (2,004 nA at ff).
      - high
@@ -100,7 +100,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The same deck gave two different figures, because the logic's reset reached the analog side at time 0 in one run only.
      - high
      - rst_n is high for 20 ns and then low, and every whole-channel bench fails unless four cells sit on each side at the end of the first reset.
-     - The reset test (row logic_reset) applies reset as an edge at 20 ns and finds no output bit unknown after it, 0 of 13 in ``signoff sim`` at 12:23 UTC. tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
+     - The reset test (row logic_reset) applies reset as an edge at 20 ns and finds no output bit unknown after it, 0 of 13 in the CI run (row logic_reset, met). tests/test_post.py checks the reset-state guard; the two clean-clone runs of 10:01 and 10:51 UTC on the same benches and circuits gave identical figures in every bench.
    * - R15
      - The gm headroom could not be closed at the tails.
      - high
@@ -110,7 +110,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - One small PMOS-side reference a ring gave about 4% K mismatch.
      - medium
      - The pull-ups are unstarved, so no PMOS-side reference remains; the rings are drawn mirrored about the DAC array's axis, not interleaved (doc/layout.md).
-     - inl_mismatch: see C1. sndr_mismatch: not built.
+     - inl_mismatch: see C1. sndr_mismatch, CI run: 71.23 to 72.54 dB over the 8 samples, met; each block bench of a sample draws its own devices (doc/model.md, section Limits of the model).
    * - R17
      - Ring nodes carried no wire load, and the DAC reference was not built of DAC units.
      - medium
@@ -155,12 +155,12 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - The transconductor was strongly cubic at ss, and no row saw it before the model existed.
      - high
      - 5.5 tail units a side for the same signal current, with a fixed sink of 1.5 units on each control node, so the pair's signal is a smaller fraction of its tail; the tails keep their Vsd over ±90% FS (3.3 nA of sag at ss).
-     - gm_hd3 project row (at most −80 dBc), CI run: −86.13, −82.23 and −80.67 dBc, met; at the crossing ff_1v62_85c −78.07 dBc, out of reach in the transconductor after three recorded attempts (doc/failures/gm_cubic_hot_fast.md), listed in signoff/pending. ``make transfer``: end-point deviation of the level means 0.479, 0.315 and 0.538% FS and HD3 −67.9, −73.8 and −68.2 dBc at tt, ss and ff, over the budgets of 0.25% FS and −76 dBc; the record is limited by the window floor (doc/transfer.md).
+     - gm_hd3 project row (at most −80 dBc), CI run: −86.13, −82.23 and −80.67 dBc, met; at the crossing ff_1v62_85c −78.07 dBc, out of reach in the transconductor after three recorded attempts (doc/failures/gm_cubic_hot_fast.md), listed in signoff/pending. ``make transfer`` of 13:12 UTC: end-point deviation of the level means 0.315, 0.302 and 0.466% FS and HD3 −62.2, −72.2 and −78.3 dBc at tt, ss and ff, over the budgets of 0.25% FS and −76 dBc except HD3 at ff; the record is limited by the window floor (doc/transfer.md). The model's sndr record, which averages over 2^17 samples, reads HD3 of −82.4, −78.7 and −82.5 dBc at tt, ss and ff (doc/model.md).
    * - R26
      - The plan said the loop suppresses the VCOs' nonlinearity.
      - medium
      - The plan states the real division by 1 + 2d; the VCO transfer is budgeted on its own.
-     - ``make transfer`` (see R25). The VCO transfer for the model is not built.
+     - ``make transfer`` (see R25). The VCO transfer deck (benches/vco_transfer.sp) gives the model each ring's free-running frequency and gain and the pair's shared curvature; the model's sndr record at ss reads HD3 of −78.7 dBc, inside the whole channel's budget of −76 dBc, with the transconductor's own −82 dBc (doc/model.md).
    * - R27
      - The readout floor grows as K falls, and a coarse K grid misses the lock points.
      - high
@@ -169,8 +169,8 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
    * - R28
      - The model-moving planted fault could never be caught.
      - medium
-     - The fault will sit in a block that stays schematic (the degeneration resistor).
-     - Not built; comes with the model (signoff/pending).
+     - The fault sits in a block that stays schematic: tests/faults/gm_degeneration_short.patch draws the degeneration resistor at a tenth of its length, and the model takes the transconductor's transfer from its block bench.
+     - Planted fault, CI run: caught by the sndr row, 14.86 to 12.84 dB at the three corners against 68. On a patched copy the sndr bench read 13.38 dB at tt, because the sixfold gain overloads the loop at −6 dBFS before the cubic term shows (doc/model.md, section Planted fault).
    * - R29
      - Sizing every control-path device for noise puts the ctl pole near 2 MHz.
      - medium
@@ -180,7 +180,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - CI time was not budgeted for what the remaining work adds.
      - medium
      - Each bench's circuit time, CPU seconds and corners are tabled from the CI run.
-     - doc/block_benches.md, sections CI time, Simulator settings and Record lengths: CI wall time about 50 minutes on 8 cores in the CI run, over the specification's aim of 30 minutes, because the whole-channel benches run at 3.2 to 3.7 CPU s a µs against the plan's 2 and no simulator setting helps without moving the rings' phases (missed, recorded).
+     - doc/block_benches.md, sections CI time, Simulator settings and Record lengths: 3,233 s of wall time on 8 cores in the CI run, over the specification's aim of 30 minutes, because the whole-channel benches run at 2.6 to 3.1 CPU s a µs against the plan's 2, no simulator setting helps without moving the rings' phases, and the model's benches and the planted faults add about 4,200 s of runs (missed, recorded).
    * - R31
      - A crossing kept as a row would run every locked row at that corner.
      - medium

@@ -3,7 +3,14 @@
 set -euo pipefail
 
 # Debian packages
+# --curves adds matplotlib, which only the datasheet's curves need.
 need_apt=()
+if [ "${1:-}" = "--curves" ]; then
+  /usr/bin/python3 -c "import matplotlib" 2>/dev/null || need_apt+=(python3-matplotlib)
+elif [ $# -gt 0 ]; then
+  echo "install-deps: unknown option $1 (only --curves)" >&2
+  exit 2
+fi
 /usr/bin/python3 -c "import pytest" 2>/dev/null || need_apt+=(python3-pytest)
 command -v make >/dev/null || need_apt+=(make)
 [ -x /usr/bin/time ] || need_apt+=(time)

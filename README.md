@@ -15,11 +15,11 @@ sleep ───►│ mirror │  │                                           
           └────────┘     drawn: ustov_core = 2 vco + dac            clk_m 16 MHz, clk_s 1 MHz, rst_n, sleep
 ```
 
-Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The loop logic has a self-checking bench and a reset test in Icarus, around real-number rings and DAC (notes Logic benches). The logic goes through the kit's stock OpenROAD flow by one script (flow/run.sh, doc/flow.md). The real-number model runs the loop logic around block-bench parameters of each corner and sample, and carries the SNDR rows and the agreement row (the Real-number model notes).
+Every analog block is hand-written transistors on the kit, and the loop logic is SystemVerilog that runs through ngspice's d_cosim. The core of two VCOs and the DAC with its reference units (ustov_core) is drawn in Magic from the kit's device generators (layout/ustov_core.tcl, doc/layout.md), and every bench that holds it simulates its extracted netlist. The transconductor, the buffers and the bias stay schematic. The loop logic has a self-checking bench and a reset test in Icarus, around real-number rings and DAC (doc/logic_bench.md). The logic goes through the kit's stock OpenROAD flow by one script (flow/run.sh, doc/flow.md). The real-number model (model/ustov_model.sv, doc/model.md) runs the same loop logic around equations of the analog blocks, whose parameters come from block benches of each corner and mismatch sample, and carries the SNDR rows and the agreement row. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures from two CI runs of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 10:01 and 10:51 UTC, each running `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. They differed only in the pending list and gave identical figures, and the second was green. The one later change, to how the wake measurement reads a record that ends outside its band, touches no figure of those runs. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
+Figures from one CI run of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 13:57 UTC, which ran `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. It passed (exit 0) in 3,233 s. The transistor figures are the same as in the three earlier CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block; "model" means the real-number model, whose parameters come from block benches of the same corner and sample with the core extracted in them. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low). The datasheet (doc/datasheet.md) gives the same figures for a user of the channel, with its curves.
 
 | Row | Figure | tt | ss | ff | Limit | Netlist | State |
 |---|---|---|---|---|---|---|---|
@@ -31,8 +31,17 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | gain_error | gain error before trim (%) | −7.371 | −21.01 | 6.048 | not bound | extracted | recorded |
 | vco_span | open-loop VCO span over the input range (MHz) | 5.409 | 4.142 | 6.593 | ≥ 2 | extracted | met |
 | input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.17 | 28.71 | 21.48 | ≤ 30 | schematic | met |
+| sndr | SNDR at −6 dBFS in 500 Hz, noise below the first bin added from .noise (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model | met |
+| sndr_mismatch | the same, worst of 8 mismatch samples at tt (dB) | 71.23 (sample 2) | — | — | ≥ 68 | model | met |
+| sndr_stretch | the same (dB) | 71.32 | 69.90 | 72.76 | ≥ 72, stretch | model | missed at tt and ss, gates nothing |
+| model_agreement | largest difference of the averaged codes at 10, 50, 90% FS, model against transistors (% FS) | 0.3163 | — | — | ≤ 1, tt only | model and extracted | met |
 | overload_recovery | samples to settle at +50% FS after ±150% FS | 201 | 33 | 183 | ≤ 100 | extracted | missed at tt and ff, pending |
 | wake | sleep release to settled code at +50% FS (µs) | 55.53 | 55.53 | 188.53 | ≤ 100 | extracted | missed at ff, pending |
+| logic_bench | failing cases of the self-checking logic bench (83 cases) | 0 | — | — | 0, one run | real-number rings and DAC | met |
+| logic_reset | output bits unknown after the reset edge, Icarus | 0 | — | — | 0, one run | real-number rings and DAC | met |
+| flow_route | routing violations of the loop logic | 0 | — | — | 0, one run | sky130hd, stock OpenROAD flow | met |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate (ns) | 25.51 | — | — | ≥ 0, one run | the same | met |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.0919 | — | — | ≥ 0, one run | the same | met |
 | overdrive_high (project) | averaged code at the end of +150% FS | 7.5 | 6.989 | 7.5 | ≥ 6 | extracted | met |
 | overdrive_low (project) | averaged code at the end of −150% FS | 0.5331 | 0.989 | 0 | ≤ 2 | extracted | met |
 | bias_start (project) | bias lines inside 5 mV after sleep release (µs) | 9.73 | 9.88 | 12.91 | ≤ 20 | schematic | met |
@@ -42,24 +51,25 @@ Figures from two CI runs of this design: `.ci/run` on a clean clone with an empt
 | core_span | span of the drawn core alone (MHz) | 5.237 | 4.536 | 5.851 | ≥ 2 | extracted | met |
 | core_span_loop_range (project) | the same, inside the loop's shown K range (MHz) | 5.237 | 4.536 | 5.851 | 3 to 7.5 | extracted | met |
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
-| gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three attempts, pending |
-| sndr (model, `signoff sim` runs outside CI) | SNDR at −6 dBFS in 500 Hz (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model, core extracted | met, not yet in CI |
-| sndr_mismatch (model, `signoff sim` outside CI) | the same, mismatch samples at tt (dB) | 71.87, 71.23 (samples 1 and 2 of 8) | — | — | ≥ 68 | model, core extracted | met in the two samples run, not yet in CI |
-| sndr_stretch | the same (dB) | 71.32 | 69.90 | 72.76 | ≥ 72, stretch | model | missed at tt and ss |
-| model_agreement (`signoff sim` outside CI) | largest difference of the averaged codes at 10, 50, 90% FS (% FS) | 0.32 | — | — | ≤ 1, tt only | model against extracted | met, not yet in CI |
-| logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset, at tt only (`signoff sim` at 12:23 UTC, not yet in a CI run) | 0, 0 | — | — | 0, 0 | real-number rings and DAC | met |
-| flow_route, flow_setup, flow_hold | route violations, worst setup and hold slack (ns), `signoff sim` outside CI | 0, 25.51, 0.092 | — | — | 0, ≥ 0, ≥ 0 | sky130hd flow, slow and fast Liberty | met, not yet in CI |
+| gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three recorded attempts (doc/attempts/), pending |
 
-The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. In the same run both planted faults were caught: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row, and every guard ring strapped to its device's source (tests/faults/core_layout_slip.patch) by LVS. The planted logic fault, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch), came after those runs: on a patched copy, `signoff sim` of the logic bench at 12:23 UTC read nine failing cases and missed logic_bench. The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
+The mismatch samples of sndr read 71.87, 71.23, 71.34, 72.50, 72.54, 71.45, 72.40 and 71.31 dB. The logic, reset and flow benches are commands with no corner, so their rows hold at tt alone and each ran once.
+
+The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. The loop logic routes in 1,065 cells with taps, 9,639 µm² of cells in a core of 22,778 µm². The four planted faults were caught in the same run: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row (−6.90 MHz at ff), every guard ring strapped to its device's source in the core's layout script (tests/faults/core_layout_slip.patch) by LVS, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch) by the logic_bench row (9 failing cases), and the degeneration resistor at a tenth of its length (tests/faults/gm_degeneration_short.patch) by the sndr row (12.84 to 14.86 dB, the sixfold gain overloading the loop). The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
 What the figures say, and where the channel departs from the plan:
 
-- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch now holds in all eight samples, with 0.019% FS of margin in sample 2, and its figures move by a window step whenever the VCOs start at other phases.
+- SNDR is set by noise at every corner. The model's own record reads 71.9 to 74.7 dB, and the noise from 0.5 Hz up to the record's first counted bin (19.07 Hz), added from the .noise terms, takes about 2 dB off it. The worst corner, ss_1v62_0c, reads 69.90 dB against 68, close to the 69.5 dB that the plan's budget expects, and the 72 dB stretch is met only at ff (Real-number model notes, doc/model.md).
+- The model agrees with the whole channel on transistors to 0.32% FS at tt. Before the model's ring transfer carried the channel's 3 fF of wire on each ring output, it read 2.72% FS (doc/failures/model_ring_output_load.md).
+- The block benches that load the front end with the schematic VCOs and DAC (gm_op, gm_transfer, noise, vco_noise, bias_start) run the transconductor's tails about 10% below the whole channel, whose drawn core sets the bias through its own reference units (7.26 against 6.59 µA a tail at tt). The model therefore takes the transconductor from a copy of gm_transfer with the drawn core as its load (doc/failures/model_gm_bias_schematic_loads.md). The cause inside the bias was not traced, and the rows of those benches were not run again on the core.
+- Under mismatch each block bench of an sndr run draws its own devices, so the transconductor, the cells and the rings of one sample are each a fair sample of their block, not the devices of one circuit.
+- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch holds in all eight samples, with 0.019% FS of margin in sample 2. The static transfer over nine levels (`make transfer`, 13:12 UTC) reads an end-point deviation of 0.30 to 0.47% FS and misses its budget of 0.25% FS at every corner, because a level mean over a few overlapping windows carries the same floor (doc/transfer.md).
 - overload_recovery misses at tt and ff, and wake at ff, on one cause: at +50% FS the mean code sits just off a simple fraction (5 1/7 at tt, 5 1/3 at ff), the code pattern drifts through it over about a hundred samples, and the 32-sample triangular average swings past the 0.5% band with or without an overdrive or a sleep (doc/failures/recovery_wander_fast.md, doc/failures/wake_wander_fast.md). Four attempts on that idle pattern are recorded there, the last a dither in the logic run on transistors, which widened the swing. A finer readout is the known way out, and its buffers would cost more power than the limit leaves.
 - The corners' K on the drawn core runs from −17% (ss) to +41% (ff) of the design point, wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K (doc/vco.md).
 - The VCO's control diode and starving devices are the kit's native NMOS (nfet_05v0_nvt), not the 1.8 V lvt device of the plan, because no lvt control path met the control-path noise budget with a usable ctl pole (doc/failures/vco_lvt_control_noise.md). The specification asks for the first channel on the kit's 1.8 V devices, so this choice is stated here plainly: the native device is a 5 V device of the same kit, run at 1.8 V inside its ratings.
-- The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff. The pair is now w=256 l=16, which closes the headroom at the fast, hot, low-supply crossing. Its HD3 there (−78.07 dBc) stays over the project's −80 dBc after three attempts: the cubic comes from the low-pin input device near saturation, which no pair size, sink or device type of this kit moves far enough within the power limit (doc/failures/gm_cubic_hot_fast.md).
+- The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff. The pair is w=256 l=16, which closes the headroom at the fast, hot, low-supply crossing. Its HD3 there (−78.07 dBc) stays over the project's −80 dBc after three attempts: the cubic comes from the low-pin input device near saturation, which no pair size, sink or device type of this kit moves far enough within the power limit (doc/failures/gm_cubic_hot_fast.md).
 - Analog power keeps 0.91 µW of margin at tt. The transconductor runs 5.5 tail units a side for its cubic term, and the bias mirror's PMOS branch was cut to two DAC units to make room (doc/failures/power_extracted_core.md).
+- The flow times the ring clocks at 25 MHz and declares ph_p, ph_n and clk_m asynchronous groups, so no flow check covers the skew between a ring's tap and its counts at the synchronizers; measured by hand it is at most 1.4 ns at the slow corner (doc/flow.md).
 
 ## Set-up and the two commands
 
@@ -86,8 +96,8 @@ Other targets, each recorded rather than run in CI:
 | `make speed` | times the convert bench at tt | below |
 | `make sndr` | the sndr bench at tt: block benches, then the model over 2^17 samples | Real-number model notes |
 | `make agreement` | the agreement bench at tt: the whole channel and the model at 10, 50 and 90% FS | Real-number model notes |
-
-`make flow` runs the flow bench's script, flow/run.sh, outside signoff with build/flow as its run folder (doc/flow.md).
+| `make flow` | the flow bench's script, flow/run.sh, outside signoff with build/flow as its run folder | doc/flow.md |
+| `make curves` | draws the datasheet's curves from a sign-off run (CURVES_RUN) and from `make transfer`; installs python3-matplotlib if it is missing | doc/datasheet.md |
 
 ## Layout of the project
 
@@ -100,10 +110,11 @@ Other targets, each recorded rather than run in CI:
 | benches/ | ngspice decks, the whole-channel fixture, post-processing (post.py), measurement code (measure.py, transfer.py, spectrum.py) and the model's commands (sndr.py, agreement.py, with model_params.py and blockrun.py); corners/ holds corner files for hand runs |
 | model/ | the loop model (the RTL around a real-number VCO pair and DAC) with its sweep, and the channel model with its testbench |
 | mk/ | make fragments and the configurations of the record runs |
+| scripts/ | the dependency installer, the script that compiles and runs the logic benches, and the datasheet's curves |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and of the logic benches, the logic bench and reset test, test cases and the planted faults |
 | doc/ | design notes, the design review table and a note for each design failure (doc/failures/) |
 
 ## Speed and CI time
 
-The first CI run above took about 50 minutes of wall time on 8 cores (2,968 s), tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and CPU seconds are in doc/block_benches.md, section CI time. The whole-channel benches run at 3.2 to 3.6 CPU s a microsecond of circuit time in that run against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run. The model's benches, not yet in a CI run, add about 4,100 CPU seconds: the sndr command takes 240 to 285 CPU seconds a run (measured outside CI) and runs 11 times (three corners and eight samples) plus three times for its planted fault, and the agreement command takes about 640.
+The CI run above took 3,233 s of wall time on 8 cores, tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and wall time are in doc/block_benches.md, section CI time. The whole-channel benches run at 2.6 to 3.1 CPU s a microsecond of circuit time against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). The model's sndr command takes 228 to 281 s a run and runs eleven times, the agreement command 279 s, and the planted faults another 472 s after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.

@@ -1,6 +1,6 @@
 # Benches
 
-Every bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. signoff supplies the models, corner, seed and cells, and the decks instantiate the cells by name. The whole-channel benches include blocks/ustov_channel.spice and benches/channel_fixture.spice, which hold the channel with its loop logic in Icarus through d_cosim, the clocks with real edges, the inputs through 10 kΩ and iref from its own supply. ustov_core is drawn, so every bench that instantiates it simulates its extracted netlist. The block benches that load the front end with the VCO control devices and the DAC (gm_op, gm_transfer, noise, vco_noise, bias_start) instantiate ustov_vco and ustov_dac directly and run their schematics.
+Every analog bench is a plain ngspice deck under benches/ that prints its figures as `name = number`. The sndr, agreement, logic, reset and flow benches are commands instead, which run their own decks or tools in signoff's run folder and print their figures the same way. signoff supplies the models, corner, seed and cells, and the decks instantiate the cells by name. The whole-channel benches include blocks/ustov_channel.spice and benches/channel_fixture.spice, which hold the channel with its loop logic in Icarus through d_cosim, the clocks with real edges, the inputs through 10 kΩ and iref from its own supply. ustov_core is drawn, so every bench that instantiates it simulates its extracted netlist. The block benches that load the front end with the VCO control devices and the DAC (gm_op, gm_transfer, noise, vco_noise, bias_start) instantiate ustov_vco and ustov_dac directly and run their schematics.
 
 ## Running a bench
 
@@ -28,6 +28,11 @@ signoff sim signoff/ustov.toml power --corner tt --out build/work/power
 | vco_noise | the same front end, both rings at their static point | .noise from 0.5 to 500 Hz | `vco_noise_uvrms` with its groups, `ctl_pole_mhz` |
 | bias_start | bias, gm, DAC and both VCOs | sleep released | `bias_start_us` |
 | core_span | the drawn core alone, with its bias | control currents of ±FS from PMOS mirrors, DAC at mid code | `vco_span_mhz` |
+| sndr | block decks (gm_core_transfer, dac_units, vco_transfer, noise, vco_noise), then the real-number model in Icarus | a −6 dBFS tone at 99.18 Hz, 2^17 samples after settling | `sndr_db`, with the noise below the first counted bin added from .noise |
+| agreement | the whole channel at 10, 50 and 90% FS (three ngspice runs at once, 69 µs each), then the model at the same levels from the same reset | DC levels | `model_error_pct_fs` |
+| logic | the loop logic around real-number rings and DAC, in Icarus | 83 self-checking cases | `failures` |
+| reset | the same, with reset as an edge after time 0 | a run, a sleep, a reset in mid-sample and one with the rings stopped | `unknown_outputs` |
+| flow | the loop logic through the stock OpenROAD flow for sky130hd | slow and fast Liberty, 5% derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 Every whole-channel bench holds rst_n high for the first 20 ns and then low until 1 µs into each run, so that reset arrives as an edge, and fails unless four DAC cells sit on each side at the end of the first reset. The noise figures are estimates from .noise, because ngspice has no periodic noise analysis; they use the default sparse solver, since KLU breaks .noise.
 
@@ -35,23 +40,27 @@ Two record benches run outside CI, because their circuit time is too long for it
 
 ## CI time
 
-Each figure below is the wall time of one run in a clean-clone CI run of this design (`.ci/run`, started 2026-12-25 at 10:01 UTC, 2,968 s in all on 8 cores), from its deck's start to its last output. A second run at 10:51 UTC on the same benches and circuits, which differed only in the pending list, gave identical figures in 3,548 s, because two scratch simulations shared the machine with it for about half an hour. Every run is one ngspice thread and signoff ran 8 at a time on 8 cores with nothing else on the machine, so the wall time of a run is close to its CPU time.
+Each figure below is the wall time of one run in the clean-clone CI run of this design (`.ci/run`, started 2026-12-25 at 13:57 UTC, 3,233 s in all on 8 cores, green), from the run's netlist to its last output. Every ngspice run is one thread and signoff ran 8 at a time on 8 cores with nothing else on the machine, so the wall time of a run is close to its CPU time. The agreement bench runs its three transistor levels as three ngspice processes at once.
 
 | Bench | Circuit time | Runs | Seconds a run | Seconds in all | CPU s a µs |
 |---|---|---|---|---|---|
-| convert | 265 µs | tt, ss, ff | 911, 842, 882 | 2,635 | 3.2 to 3.4 |
-| linearity | 207 µs | tt, ss, ff and 8 mismatch samples at tt | 665 to 776 | 7,989 | 3.2 to 3.7 |
-| recovery | 388 µs | tt, ss, ff | 1,357, 1,303, 1,386 | 4,046 | 3.4 to 3.6 |
-| wake | 325 µs | tt, ss, ff | 1,179, 1,070, 1,107 | 3,356 | 3.3 to 3.6 |
-| power | 30 µs | tt | 209 | 209 | 7.0 |
-| sleep | 29 µs | tt, ss, ff | 49, 46, 48 | 143 | 1.6 to 1.7 |
-| bias_start | 60 µs | tt, ss, ff | 199, 204, 198 | 601 | 3.3 to 3.4 |
-| span | 7 µs | tt, ss, ff | 108, 95, 106 | 309 | 13.6 to 15.4 |
-| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff, and gm_op and gm_transfer at three crossings | 1 to 12 | 133 | |
-| core_span (core configuration) | 7 µs | tt, ss, ff | 18, 15, 16 | 49 | |
-| planted fault gm_drains_uncrossed, span | 7 µs | tt, ss, ff | | 90 (the check) | |
+| convert | 265 µs | tt, ss, ff | 755, 705, 750 | 2,210 | 2.7 to 2.8 |
+| linearity | 207 µs | tt, ss, ff and 8 mismatch samples at tt | 547 to 622 | 6,583 | 2.6 to 3.0 |
+| recovery | 388 µs | tt, ss, ff | 1,221, 1,124, 1,203 | 3,548 | 2.9 to 3.1 |
+| wake | 325 µs | tt, ss, ff | 986, 936, 1,019 | 2,942 | 2.9 to 3.1 |
+| power | 30 µs | tt | 197 | 197 | 6.6 |
+| sleep | 29 µs | tt, ss, ff | 47, 44, 48 | 139 | 1.5 to 1.7 |
+| bias_start | 60 µs | tt, ss, ff | 216, 187, 147 | 551 | 2.5 to 3.6 |
+| span | 7 µs | tt, ss, ff | 63, 62, 71 | 196 | 8.9 to 10.1 |
+| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff, and gm_op and gm_transfer at three crossings | 1 to 10 | 68 | |
+| sndr | block decks and 131,161 µs of the model | tt, ss, ff and 8 mismatch samples at tt | 228 to 281 | 2,785 | |
+| agreement | 3 × 69 µs of the whole channel, and the model | tt | 279 (619 CPU s) | 279 | |
+| logic, reset | Icarus | one run each | 6, under 1 | 6 | |
+| flow | stock OpenROAD flow, two cores | one run | 172 | 172 | |
+| core_span (core configuration) | 7 µs | tt, ss, ff | about 6 | 19 | |
+| planted faults (the faults check) | span at three corners, logic, sndr at three corners | | | 472 | |
 
-The runs add up to about 19,500 s, so 8 cores need at least about 2,440 s, and the sign-off of signoff/ustov.toml took 2,822 s. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest, start only after the eight mismatch samples of linearity, and their last run ends the sign-off about 380 s after the other cores fall idle. The whole-channel benches ran at 3.2 to 3.7 CPU s a microsecond in this run against 2.5 to 3.0 in the run of 06:36 UTC on nearly the same circuit (input pair w=256 l=8, records of 216, 270, 388 and 325 µs, 2,450 s in all), and against the plan's budget of 2. The cut records save about 4% of the CPU time, which the slower runs more than took back, so the CI run misses the specification's aim of 30 minutes by a wide margin.
+The runs of signoff/ustov.toml add up to about 19,900 s, so 8 cores need at least about 2,490 s, and its spec check took 2,693 s and its faults check 472 s more, because signoff runs the planted faults after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest, start only after the eight mismatch samples of linearity and the eleven sndr runs. The whole-channel benches ran at 2.6 to 3.1 CPU s a microsecond against the plan's budget of 2 (3.2 to 3.7 in the CI runs of 10:01 and 10:51 UTC, which shared the machine with scratch runs for part of the time). The model's benches add about 3,700 s of runs and the faults check about 470 s, so the CI run misses the specification's aim of 30 minutes by a wide margin.
 
 ## Simulator settings
 

@@ -61,7 +61,7 @@ Every input is driven by a sky130_fd_sc_hd__buf_2, and every output carries 10 f
 
 ## Results
 
-From `signoff sim signoff/ustov.toml flow --corner tt --out build/sim_flow`, started 2026-12-25 at 12:29 UTC on a machine shared with a CI run. The flow took 163 s of wall time and 252 s of CPU time.
+From `signoff sim signoff/ustov.toml flow --corner tt --out build/sim_flow`, started 2026-12-25 at 12:29 UTC on a machine shared with a CI run. The flow took 163 s of wall time and 252 s of CPU time. The flow bench of the CI run started at 13:57 UTC (`.ci/run` on a clean clone) printed the same three figures in 172 s of wall time.
 
 | Figure | slow | fast | Printed | State |
 |---|---|---|---|---|

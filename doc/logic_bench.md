@@ -39,7 +39,7 @@ The test drives the channel as the cosimulation shim does. rst_n is high from ti
 
 ## Results
 
-Both runs were made with `signoff sim` at tt on 2026-12-25 at 12:23 UTC on this logic.
+Both runs were made with `signoff sim` at tt on 2026-12-25 at 12:23 UTC on this logic. The CI run started at 13:57 UTC (`.ci/run` on a clean clone) printed the same figures, failures = 0 and unknown_outputs = 0.
 
 | Row | Run folder | Figure | CPU time |
 |---|---|---|---|

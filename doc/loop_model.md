@@ -50,16 +50,7 @@ valid rises after 16 samples in which both rings' half-cycle counts moved, count
 
 ## Logic test
 
-`make test-rtl` compiles rtl/ with tests/rtl/ustov_logic_tb.sv and the two real-number models, runs it in Icarus and exits non-zero on any failure, an unknown value included. It checks:
-
-- reset: the channel starts with every flop unknown (rst_n held high from time 0), and the reset edge at 20.5 ns gives sel 8'h0f, code 4 and valid low with nothing unknown; no output is unknown after it;
-- valid rises 16 samples after the release, and the mean code at +50% FS is 5.25;
-- each ring stalled in turn, and both, drops valid within two samples, holds the error at its reset value, and valid returns 15 to 18 µs after the rings run again with the loop settled;
-- the reversal from +150% to −150% FS keeps valid high at K −40% and +50%, with both overdrive codes at the correct end;
-- every edge of ph and qd of both rings in the whole-channel run (about 67,000 edges) changes exactly one sampled bit and moves the decoded count by one quadrant;
-- a separate readout, sampled 1 ps before, exactly on and 1 ps after each edge of both signals at 1.35, 8 and 20.6 MHz and with tap lags of 0.22, 0.286 and 0.35 cycle, reads the count before, either, and after the edge;
-- every DIN from 0.00 to 15.00 held for four samples gives the right enables, S_b steps and remainders, and the eigen rates never overlap;
-- the error register, DCO and differentiator match an integer loop code for code through ten patterns that drive the error through both saturation limits, DIN through 0 and 15.00, and the quarter counts through their wrap.
+The loop logic has a self-checking logic bench and a reset test in Icarus, both around the real-number rings and DAC of the loop model (Logic benches). `make test-rtl` runs both and fails unless the logic bench reads no failing case and the reset test no unknown output. The logic bench covers the reset and the loop, stalled rings, the overdrive reversal at K −40% and +50%, every ring edge at the synchronizer inputs, the readout sampled on ring edges, every DIN from 0.00 to 15.00, the error register and DCO against an integer loop, the DWA selection and two channels on one sequence generator.
 
 `make synth-rtl` maps the logic onto sky130_fd_sc_hd with Yosys and read_slang, with the lpflow cells don't-use, and fails on a netlist that `check -assert` rejects or that holds an lpflow cell. On 2026-12-25 at 02:58 UTC it gave 674 cells and 7,666 µm² at the typical liberty. The falling-edge counters map onto negative-edge flops, so the flow sees ph_p, ph_n and clk_m as the three clocks.
 

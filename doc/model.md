@@ -78,7 +78,9 @@ Each figure below comes from one `signoff sim signoff/ustov.toml BENCH --corner 
 | build/sim_sndr_ss | ss_1v62_0c | 69.90 | 71.93 | 39.4 µVrms | −84.9, −78.7 | 238 |
 | build/sim_sndr_ff | ff_1v98_85c | 72.76 | 74.74 | 28.5 µVrms | −87.7, −82.5 | 248 |
 
-Under mismatch, `signoff sim signoff/ustov.toml sndr --corner tt --samples 2 -j 1 --out build/sim_sndr_mm` read 71.87 dB in sample 1 and 71.23 dB in sample 2, and 71.32 dB again in its typical run, the same figure as build/sim_sndr. The other six of the row's eight samples were not run. In sample 1 the rings' free-running frequencies differ by 1.9% and the record's HD2 rises to −82 dBc.
+Under mismatch, `signoff sim signoff/ustov.toml sndr --corner tt --samples 2 -j 1 --out build/sim_sndr_mm` read 71.87 dB in sample 1 and 71.23 dB in sample 2, and 71.32 dB again in its typical run, the same figure as build/sim_sndr.
+
+The CI run started 2026-12-25 at 13:57 UTC (`.ci/run` on a clean clone) gave the same figures at the three corners (71.317, 69.899 and 72.763 dB) and in samples 1 and 2, and read 71.344, 72.504, 72.536, 71.449, 72.402 and 71.313 dB in samples 3 to 8, so sndr_mismatch holds in all eight with its worst at 71.229 dB (sample 2). Its agreement bench read model_error_pct_fs = 0.3163, as below. Each sndr run took 228 to 281 s of wall time there, with eight runs at a time on 8 cores. In sample 1 the rings' free-running frequencies differ by 1.9% and the record's HD2 rises to −82 dBc.
 
 The worst corner, ss_1v62_0c, reads 69.90 dB against the specification's 68 dB, close to the 69.5 dB that the plan's budget expects. The 72 dB stretch is missed at tt and ss and met at ff. Noise sets the figure at every corner: the record alone reads 71.9 to 74.7 dB, and the noise from 0.5 to 19 Hz, which the .noise terms add, takes about 2 dB off. The largest distortion term is HD3 at ss (−78.7 dBc), where the transconductor's own cubic gives about −82 dBc (its gm_hd3 row) and the rings' shared k3 the rest. Note that k3 carries the transient's error (Limits of the model): at ff the two rings' own fits read −0.0016 and +0.018 MHz/µA³.
 
