@@ -13,6 +13,9 @@ if [ ! -f flow/config.mk ] || [ ! -f rtl/ustov_cosim.sv ]; then
     echo "flow: run this from the project's root; $usage" >&2
     exit 2
 fi
+# Default to where this machine kind keeps the stock flow and the kit
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     echo "flow: FLOW_HOME does not point at the stock flow (FLOW_HOME='${FLOW_HOME:-}')" >&2
     exit 1

@@ -23,7 +23,7 @@ fi
 
 # Tools of this machine kind that no registry serves
 missing=0
-for tool in ngspice iverilog vvp magic klayout netgen signoff; do
+for tool in ngspice iverilog vvp magic klayout netgen yosys openroad signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "install-deps: $tool is not on PATH, and it comes with the machine, not from a registry" >&2
     missing=1
@@ -31,5 +31,6 @@ for tool in ngspice iverilog vvp magic klayout netgen signoff; do
 done
 [ -e /usr/local/lib/ngspice/ivlng.so ] || { echo "install-deps: ngspice's ivlng.so is missing" >&2; missing=1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install-deps: sky130A is missing under PDK_ROOT" >&2; missing=1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "install-deps: FLOW_HOME does not point at the stock OpenROAD flow" >&2; missing=1; }
 [ $missing -eq 0 ] || exit 1
 echo "install-deps: all present"

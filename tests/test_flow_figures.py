@@ -104,10 +104,8 @@ def run_script(tmp_path, mode, run_folder=None, flow_home=True):
     pdk = tmp_path / "pdk"
     (pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").mkdir(parents=True)
     env = dict(os.environ, PDK_ROOT=str(pdk), STUB_MODE=mode, STUB_CASES=str(CASES))
-    if flow_home:
-        env["FLOW_HOME"] = str(stub)
-    else:
-        env.pop("FLOW_HOME", None)
+    # Without the flow, point FLOW_HOME at a folder that holds none, since the script has a default
+    env["FLOW_HOME"] = str(stub) if flow_home else str(tmp_path / "no_flow")
     arguments = [str(RUN), run_folder or str(tmp_path / "run")]
     return subprocess.run(arguments, cwd=ROOT, env=env, capture_output=True, text=True)
 

@@ -73,7 +73,7 @@ What the figures say, and where the channel departs from the plan:
 
 ## Set-up and the two commands
 
-The project needs the `signoff` command, the project's sign-off, which comes with the machine (ngspice 45 with its ivlng d_cosim library, Icarus Verilog, Magic and KLayout, and sky130A under `$PDK_ROOT` come the same way). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, signoff/pending, which holds each unmet row and what is not built yet.
+The project needs the `signoff` command, the project's sign-off, which comes with the machine (ngspice 45 with its ivlng d_cosim library, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, and sky130A under `$PDK_ROOT` come the same way). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, signoff/pending, which holds each unmet row and what is not built yet.
 
 On a fresh machine these two commands do all the set-up and the work:
 

@@ -9,7 +9,7 @@ make flow                                                           # run folder
 signoff sim signoff/ustov.toml flow --corner tt --out build/sim_flow   # the flow bench, in signoff's run folder
 ```
 
-The script takes its run folder as its one argument and writes nothing else. It clears the flow's own folders for this design there first, so a run never reuses a step of an earlier one, and keeps the flow's output in flow.log. The flow gets two cores (NUM_CORES). It fails with a message when FLOW_HOME or the kit's liberty folder is missing, when the flow stops, or when a report that a figure needs is missing or does not parse.
+The script takes its run folder as its one argument and writes nothing else. It clears the flow's own folders for this design there first, so a run never reuses a step of an earlier one, and keeps the flow's output in flow.log. The flow gets two cores (NUM_CORES). When FLOW_HOME or PDK_ROOT is unset it takes /opt/orfs/flow and /opt/pdk, where the machine keeps them. It fails with a message when FLOW_HOME or the kit's liberty folder is missing, when the flow stops, or when a report that a figure needs is missing or does not parse.
 
 | File | Contents |
 |---|---|
