@@ -98,7 +98,7 @@ The channel converts at those points. The long-run mean code is right, and the t
 
 ## Curves
 
-The first three curves are drawn by `make curves` (scripts/curves.py) from the run folders named below, and the layout picture by the layout script (Layout notes).
+The first three curves are drawn by `make curves` (scripts/curves.py) from the run folders named below, and the layout picture by `make layout-picture` (Drawn core notes).
 
 ![Output spectrum of the model at tt](spectrum.png)
 
@@ -114,7 +114,7 @@ The input-referred noise density of the transconductor and DAC (worst of DAC cod
 
 ![Layout of the drawn core](layout.png)
 
-The drawn core: the eight DAC cells, the four reference units and dummies in a common-centroid array between the two rings, each ring mirrored about the array's axis (Layout notes).
+The drawn core: the eight DAC cells, the four reference units and dummies in a common-centroid array between the two rings, each ring mirrored about the array's axis (Drawn core notes).
 
 ## Eight channels on one sequence generator
 
