@@ -80,7 +80,7 @@ Every transistor figure comes from the CI run started 2026-12-25 at 13:57 UTC (`
 | logic_bench, logic_reset | failing cases of the logic bench, unknown outputs after reset | 0, 0 | — | — | 0, 0 | Icarus |
 | flow_route, flow_setup, flow_hold | route violations, worst setup and hold slack over slow and fast Liberty with a 5% derate (ns) | 0, 25.51, 0.092 | — | — | 0, ≥ 0, ≥ 0 | OpenROAD, sky130hd |
 
-The rows overdrive_high and overdrive_low, bias_start, gm_headroom and gm_hd3 are the project's own, beside the specification's. At the crossings of the specification's ranges (signoff/ustov_crossings.toml, same CI run) gm_headroom reads 0.0021, 0.0463 and 0.0573 V and gm_hd3 −78.07, −83.34 and −93.18 dBc at ff_1v62_85c, ff_1v98_0c and ss_1v62_85c.
+The rows overdrive_high and overdrive_low, bias_start, gm_headroom and gm_hd3 are the project's own, beside the specification's. The block benches behind input_noise, vco_noise, bias_start, gm_headroom and gm_hd3 load the transconductor with the schematic VCOs and DAC, which set its tails about 10% below those of the whole channel with its drawn core (6.59 against 7.26 µA at tt, design failure note "The model's transconductor took its bias from schematic loads"). Those figures were not taken again with the core, and the model takes the transconductor from a bench with the drawn core as its load. At the crossings of the specification's ranges (signoff/ustov_crossings.toml, same CI run) gm_headroom reads 0.0021, 0.0463 and 0.0573 V and gm_hd3 −78.07, −83.34 and −93.18 dBc at ff_1v62_85c, ff_1v98_0c and ss_1v62_85c.
 
 Gain error before trim is the measured span over ±FS against the design point's 5 codes: −7.37% at tt, −21.01% at ss_1v62_0c and +6.05% at ff_1v98_85c. It follows the transconductor's Gm and the rings' gain, and it is not bound. A chip that needs an absolute gain trims it in the decimator.
 
