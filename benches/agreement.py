@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 import time
 
@@ -81,11 +82,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # run the block benches and derive the model's parameters
-    results = sndr.block_benches(folder, root)
-    values = sndr.parameters(results, folder)
-    params_path = os.path.join(folder, "model_params.txt")
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    model_params.write(params_path, values, f"this agreement run at {corner}, seed {seed}")
+    _, params_path = sndr.model_parameters(folder, root, "agreement", seed)
 
     # run the whole channel at the three levels, three ngspice runs at once
     decks = [blockrun.prepare("benches/agreement.sp", folder, f"level_{percent}pct",
@@ -121,6 +118,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (blockrun.RunError, model_params.ParameterError, spectrum.SpectrumError, MeasureError,
-            sndr.subprocess.CalledProcessError, OSError) as error:
+            subprocess.CalledProcessError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import measure  # noqa: E402
 import transfer  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 FULL_SCALE_V = 0.4
 CELLS = 8
@@ -91,31 +93,17 @@ def dac_parameters(figures):
 # Rings
 
 def read_columns(path, names):
-    """Columns of a wrdata record by name."""
+    """Columns of a wrdata record by name, at least two rows."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ParameterError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise ParameterError(f"{path} has no data rows")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
+        table = measure.read_table(path)
+    except MeasureError as error:
+        raise ParameterError(str(error)) from None
+    missing = [name for name in names if name not in table]
     if missing:
         raise ParameterError(f"{path} lacks {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise ParameterError(f"{path} line {number} has {len(row)} fields, {len(header)} expected")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise ParameterError(f"{path} line {number} holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ParameterError(f"{path} line {number} holds a value that is not finite")
-        for name in names:
-            columns[name].append(values[header.index(name)])
-    return columns
+    if len(table[names[0]]) < 2:
+        raise ParameterError(f"{path} has fewer than two data rows")
+    return {name: table[name] for name in names}
 
 
 def rising_crossings(time, wave, threshold, start, stop):

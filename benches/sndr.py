@@ -55,6 +55,15 @@ def parameters(results, folder):
     return values
 
 
+def model_parameters(folder, root, bench, seed):
+    """Run the block benches and write the generated parameter file; return its values and path."""
+    values = parameters(block_benches(folder, root), folder)
+    params_path = os.path.join(folder, "model_params.txt")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    model_params.write(params_path, values, f"this {bench} run at {corner}, seed {seed}")
+    return values, params_path
+
+
 def compile_model(folder, root):
     rtl = sorted(os.path.join("rtl", name) for name in os.listdir(os.path.join(root, "rtl"))
                  if name.startswith("ustov_") and name.endswith(".sv"))
@@ -84,11 +93,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # run the block benches and derive the model's parameters
-    results = block_benches(folder, root)
-    values = parameters(results, folder)
-    params_path = os.path.join(folder, "model_params.txt")
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    model_params.write(params_path, values, f"this sndr run at {corner}, seed {seed}")
+    values, params_path = model_parameters(folder, root, "sndr", seed)
     print(f"sndr: parameters written to {params_path}", flush=True)
 
     # run the model with a -6 dBFS coherent tone

@@ -1,7 +1,8 @@
 """Ustov code spectrum and SNDR"""
 
-import cmath
 import math
+
+import numpy
 
 # Hann window: a coherent tone fills three bins and the mean fills bins 0 and 1
 DC_BINS = 3
@@ -53,35 +54,6 @@ def settled_codes(rows, settle, count):
     return [code for _, code, _ in chosen]
 
 
-def fft(values):
-    """Radix-2 FFT of a list whose length is a power of two."""
-    size = len(values)
-    if size & (size - 1):
-        raise SpectrumError(f"{size} samples is not a power of two")
-    result = [complex(value) for value in values]
-    j = 0
-    for i in range(1, size):
-        bit = size >> 1
-        while j & bit:
-            j ^= bit
-            bit >>= 1
-        j |= bit
-        if i < j:
-            result[i], result[j] = result[j], result[i]
-    length = 2
-    while length <= size:
-        half = length // 2
-        twiddles = [cmath.exp(-2j * math.pi * k / length) for k in range(half)]
-        for start in range(0, size, length):
-            for k in range(half):
-                even = result[start + k]
-                odd = result[start + k + half] * twiddles[k]
-                result[start + k] = even + odd
-                result[start + k + half] = even - odd
-        length *= 2
-    return result
-
-
 def power_spectrum(codes):
     """One-sided Hann-windowed power a bin, scaled so that a sine of amplitude a sums to a^2/2 over its bins.
 
@@ -91,11 +63,11 @@ def power_spectrum(codes):
     size = len(codes)
     if size < LEAST_SAMPLES:
         raise SpectrumError(f"{size} samples, at least {LEAST_SAMPLES} needed")
-    window = [0.5 - 0.5 * math.cos(2 * math.pi * n / size) for n in range(size)]
-    gain = sum(window)
-    bandwidth = size * sum(w * w for w in window) / gain ** 2
-    spectrum = fft([w * c for w, c in zip(window, codes)])
-    return [2 * abs(value) ** 2 / gain ** 2 / bandwidth for value in spectrum[:size // 2]]
+    window = 0.5 - 0.5 * numpy.cos(2 * math.pi * numpy.arange(size) / size)
+    gain = window.sum()
+    bandwidth = size * (window ** 2).sum() / gain ** 2
+    spectrum = numpy.fft.fft(window * numpy.asarray(codes, dtype=float))
+    return (2 * numpy.abs(spectrum[:size // 2]) ** 2 / gain ** 2 / bandwidth).tolist()
 
 
 def tone_bin(tone_hz, sample_hz, size):

@@ -16,12 +16,12 @@ fi
 # Default to where this machine kind keeps the stock flow and the kit
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
-    echo "flow: FLOW_HOME does not point at the stock flow (FLOW_HOME='${FLOW_HOME:-}')" >&2
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "flow: FLOW_HOME does not point at the stock flow (FLOW_HOME='$FLOW_HOME')" >&2
     exit 1
 fi
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ]; then
-    echo "flow: PDK_ROOT holds no sky130_fd_sc_hd liberty (PDK_ROOT='${PDK_ROOT:-}')" >&2
+if [ ! -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ]; then
+    echo "flow: PDK_ROOT holds no sky130_fd_sc_hd liberty (PDK_ROOT='$PDK_ROOT')" >&2
     exit 1
 fi
 

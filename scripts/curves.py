@@ -9,13 +9,14 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
+import numpy  # noqa: E402
+
+import model_params  # noqa: E402
+import sndr  # noqa: E402
 import spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_1v62_0c", "ff_1v98_85c")
 COLOURS = {"tt": "tab:blue", "ss_1v62_0c": "tab:green", "ff_1v98_85c": "tab:red"}
-SAMPLE_HZ = 1.0e6
-BAND_HZ = 500.0
-FULL_SCALE_V = 0.4
 LEVEL_LINE = re.compile(r"^code_at_([+-][0-9.]+)pct_fs = ([-+0-9.eE]+)$")
 
 
@@ -43,8 +44,6 @@ def pyplot():
 
 # Output spectrum of the model's sndr record
 def plot_spectrum(run_folder, out_path):
-    import numpy
-    import sndr
     record = one_file(os.path.join(run_folder, "**", "sndr", "tt", "sndr_codes.txt"), "spectrum")
     print(f"curves: spectrum from {record}")
     codes = spectrum.settled_codes(spectrum.read_record(record), sndr.SETTLE_SAMPLES, sndr.RECORD_SAMPLES)
@@ -52,13 +51,13 @@ def plot_spectrum(run_folder, out_path):
     mean = sum(codes) / len(codes)
     power = numpy.asarray(spectrum.power_spectrum([code - mean for code in codes]))
     size = len(codes)
-    frequency = numpy.arange(len(power)) * SAMPLE_HZ / size
+    frequency = numpy.arange(len(power)) * sndr.SAMPLE_HZ / size
     level = 10 * numpy.log10(numpy.maximum(power / power[spectrum.DC_BINS:].max(), 1e-30))
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.semilogx(frequency[1:], level[1:], linewidth=0.6, color="tab:blue")
-    axis.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlim(frequency[1], SAMPLE_HZ / 2)
+    axis.axvline(sndr.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlim(frequency[1], sndr.SAMPLE_HZ / 2)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power (dB re tone)")
@@ -127,9 +126,8 @@ def read_parameters(path):
 
 
 def plot_noise(run_folder, out_path):
-    import numpy
     plt = pyplot()
-    frequency = numpy.logspace(math.log10(0.5), math.log10(BAND_HZ), 200)
+    frequency = numpy.logspace(math.log10(model_params.BAND_LOW_HZ), math.log10(model_params.BAND_HIGH_HZ), 200)
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner in CORNERS:
         path = one_file(os.path.join(run_folder, "**", "sndr", corner, "model_params.txt"), f"noise at {corner}")

@@ -12,6 +12,7 @@ elif [ $# -gt 0 ]; then
   exit 2
 fi
 /usr/bin/python3 -c "import pytest" 2>/dev/null || need_apt+=(python3-pytest)
+/usr/bin/python3 -c "import numpy" 2>/dev/null || need_apt+=(python3-numpy)
 command -v make >/dev/null || need_apt+=(make)
 [ -x /usr/bin/time ] || need_apt+=(time)
 if [ ${#need_apt[@]} -gt 0 ]; then

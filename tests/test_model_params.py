@@ -162,6 +162,25 @@ def test_missing_transconductor_record_fails(tmp_path):
         model_params.gm_parameters(tmp_path / "absent.txt")
 
 
+def test_ring_record_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "vco_transfer.txt"
+    path.write_text("time v(php) v(phn)\n0 0.1 1.7\n1e-9 1.7 0.1\n")
+    columns = model_params.read_columns(path, ("v(phn)", "time"))
+    assert columns == {"v(phn)": [1.7, 0.1], "time": [0.0, 1e-9]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(php)\n0 0.1\n1e-9 1.7\n", "lacks v\\(phn\\)"),
+    ("time v(php) v(phn)\n0 0.1 1.7\n1e-9 high 0.1\n", "not numeric"),
+    ("time v(php) v(phn)\n0 0.1 1.7\n", "fewer than two"),
+])
+def test_garbled_ring_record_fails(tmp_path, text, message):
+    path = tmp_path / "vco_transfer.txt"
+    path.write_text(text)
+    with pytest.raises(ParameterError, match=message):
+        model_params.read_columns(path, ("time", "v(php)", "v(phn)"))
+
+
 def test_dac_cells_are_read_and_checked():
     figures = {f"dac_unit_ua_{cell}": 0.25 for cell in range(8)}
     assert model_params.dac_parameters(figures)["dac_unit_ua_7"] == 0.25
