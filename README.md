@@ -19,7 +19,7 @@ Every analog block is hand-written transistors on the kit, and the loop logic is
 
 ## Results
 
-Figures from one CI run of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 13:57 UTC, which ran `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. It passed (exit 0) in 3,233 s. A second run, started at 15:02 UTC after the flow script and the dependency check gained their default folders, passed in 3,250 s with identical figures. The transistor figures are the same as in the three earlier CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block; "model" means the real-number model, whose parameters come from block benches of the same corner and sample with the core extracted in them. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low). The datasheet (doc/datasheet.md) gives the same figures for a user of the channel, with its curves.
+Figures from one CI run of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 13:57 UTC, which ran `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. It passed (exit 0) in 3,233 s. A second run, started at 15:02 UTC after the flow script and the dependency check gained their default folders, passed in 3,250 s with identical figures. A third, started at 16:09 UTC after a clean-up of the measurement code (numpy's FFT in the spectrum, one wrdata reader), passed in 3,146 s with the same figures. The transistor figures are the same as in the three earlier CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block; "model" means the real-number model, whose parameters come from block benches of the same corner and sample with the core extracted in them. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low). The datasheet (doc/datasheet.md) gives the same figures for a user of the channel, with its curves.
 
 | Row | Figure | tt | ss | ff | Limit | Netlist | State |
 |---|---|---|---|---|---|---|---|
