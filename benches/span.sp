@@ -13,8 +13,12 @@ vaux aux 0 {vdd}
 * reference currents from their own supply
 iset refdiode 0 2u
 xmr0 refdiode refdiode aux aux sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmra irefa refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb irefb refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmra irefa_src refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb irefb_src refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* each copy's reference current, sensed at its iref pin
+vpina irefa_src irefa 0
+vpinb irefb_src irefb 0
 
 * inputs through 10 kOhm, copy a at +FS, copy b at -FS
 vhi hi_src 0 0.6
@@ -94,7 +98,7 @@ xdpnb dqnb qdnb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0
 
 .control
 set num_threads=1
-save v(vdda) v(phpa) v(phpb) v(ctlpa) v(ctlpb) v(vbpa) v(vbpb)
+save v(vdda) v(phpa) v(phpb) v(ctlpa) v(ctlpb) v(vbpa) v(vbpb) i(vpina) i(vpinb)
 
 * run both copies from the operating point
 tran 2n 7u
@@ -121,5 +125,13 @@ let span = fpos - fneg
 echo "vco_span_mhz = $&span"
 meas tran ctl_pos_fs avg v(ctlpa) from=$&tpa to=$&tpb
 meas tran ctl_neg_fs avg v(ctlpb) from=$&tna to=$&tnb
+
+* current into each copy's iref pin over its span period
+meas tran ipin_a avg i(vpina) from=$&tpa to=$&tpb
+meas tran ipin_b avg i(vpinb) from=$&tna to=$&tnb
+let iref_a = ipin_a*1e6
+let iref_b = ipin_b*1e6
+echo "iref_a_ua = $&iref_a"
+echo "iref_b_ua = $&iref_b"
 .endc
 .end
