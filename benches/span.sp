@@ -11,8 +11,10 @@ vsup vdda 0 {vdd}
 vaux aux 0 {vdd}
 
 * reference currents from their own supply
+* Two diode units of the outputs' size, so that each copy gets 1 uA, as the channel's fixture gives its pin.
 iset refdiode 0 2u
-xmr0 refdiode refdiode aux aux sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr0 refdiode refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1 refdiode refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmra irefa_src refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrb irefb_src refdiode aux aux sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -62,11 +64,19 @@ xbufqpb vcqpb qdpb vbpb vbnb sleep vdda 0 ustov_buf
 xbufnb vconb phnb vbpb vbnb sleep vdda 0 ustov_buf
 xbufqnb vcqnb qdnb vbpb vbnb sleep vdda 0 ustov_buf
 
-* estimated wire loads
+* estimated wire loads, as ustov_channel places them
 cwpa ctlpa 0 20f
 cwna ctlna 0 20f
 cwpb ctlpb 0 20f
 cwnb ctlnb 0 20f
+cwvpa vcopa 0 3f
+cwvqpa vcqpa 0 3f
+cwvna vcona 0 3f
+cwvqna vcqna 0 3f
+cwvpb vcopb 0 3f
+cwvqpb vcqpb 0 3f
+cwvnb vconb 0 3f
+cwvqnb vcqnb 0 3f
 cwhpa phpa 0 6f
 cwhna phna 0 6f
 cwhpb phpb 0 6f
