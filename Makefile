@@ -16,6 +16,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/curves.mk
+include mk/step_check.mk
 
 deps:
 	bash scripts/install-deps.sh
@@ -49,4 +50,4 @@ signoff: rtl layout
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 clean:
-	rm -rf build/rtl build/model build/layout build/signoff build/demo build/speed build/speed.time build/flow
+	rm -rf build/rtl build/model build/layout build/signoff build/demo build/speed build/speed.time build/flow build/step_check
