@@ -23,14 +23,13 @@ vsleep sleep_src 0 0
 
 .control
 set num_threads=1
-* Keep the analog truncation tolerance at its default of 7, because ngspice drops it to 1
-* when digital devices are present and the run then takes twice as long.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
 * run the three levels and write the record
-tran 10n 207u
+* The largest step is held to 1 ns, under a seventieth of a ring period at +80% FS at the fast corner,
+* with ngspice's own truncation tolerance; make step-check runs the deck again at half the step.
+tran 10n 207u 0 1n
 linearize v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)
 + v(xch.sel0) v(xch.sel1) v(xch.sel2) v(xch.sel3) v(xch.sel4) v(xch.sel5) v(xch.sel6) v(xch.sel7)
 wrdata levels.txt v(clk_s) v(code0) v(code1) v(code2) v(code3) v(valid) v(rst_n) v(inp_src) v(inn_src)

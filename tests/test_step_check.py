@@ -89,6 +89,13 @@ def test_halve_fails_on_a_deck_without_one_clear_transient(deck):
         step_check.halve(deck)
 
 
+def test_the_linearity_deck_holds_its_step_to_1ns():
+    print("checking the linearity deck's largest step")
+    text = (ROOT / "benches" / "linearity.sp").read_text()
+    assert "tran 10n 207u 0 5e-10" in step_check.halve(text)
+    assert "xtrtol" not in text
+
+
 def test_halve_command_writes_the_copy(tmp_path):
     print("halving through the command")
     deck = log(tmp_path / "deck.sp", DECK.format(tran="tran 10n 207u 0 1n"))

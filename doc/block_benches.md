@@ -64,7 +64,7 @@ The runs of signoff/ustov.toml add up to about 19,900 s, so 8 cores need at leas
 
 ## Simulator settings
 
-The whole-channel decks run ngspice with its default tolerances (reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-14), trapezoidal integration and KLU. ngspice lowers the analog truncation tolerance from 7 to 1 whenever digital devices are present, and a run then takes about twice as long, so convert, linearity, recovery and wake set it back with `set xtrtol=7`. The sleep deck now does the same. Its figure stays put (2.9815 nA at 7 against 2.9826 nA at 1, from `signoff sim signoff/ustov.toml sleep --corner ff_1v98_85c` and a copy of its deck without the line, and 2.98 nA in the CI run), and the run takes 54 instead of 98 CPU s. The power deck keeps the tolerance at 1, because at 7 its averaged supply current reads 1.0% higher (39.550 against 39.181 µW, from `signoff sim signoff/ustov.toml power --corner tt` with the line and the deck as it stands).
+The whole-channel decks run ngspice with its default tolerances (reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-14), trapezoidal integration and KLU. ngspice lowers the analog truncation tolerance from 7 to 1 whenever digital devices are present, and a run then takes about twice as long, so convert, recovery and wake set it back with `set xtrtol=7`. The sleep deck now does the same. Its figure stays put (2.9815 nA at 7 against 2.9826 nA at 1, from `signoff sim signoff/ustov.toml sleep --corner ff_1v98_85c` and a copy of its deck without the line, and 2.98 nA in the CI run), and the run takes 54 instead of 98 CPU s. The power deck keeps the tolerance at 1, because at 7 its averaged supply current reads 1.0% higher (39.550 against 39.181 µW, from `signoff sim signoff/ustov.toml power --corner tt` with the line and the deck as it stands). The linearity deck keeps it at 1 too and holds its largest step to 1 ns (section Time step of the linearity bench).
 
 The settings were judged on a scratch copy of the channel, built from the deck that `signoff sim signoff/ustov.toml power --corner tt` writes (the same extracted core, cells and logic), at tt with +50% FS at the input and one thread for 21 µs. The scratch decks are not part of the project. Two cases were run for each setting:
 
@@ -93,6 +93,17 @@ No setting is taken up. The present settings already leave each ring 0.6 to 1.2 
 Note that the present settings run both rings slow, VCO_p by 0.76% and VCO_n by 0.53%, so the differential frequency that the loop reads is about 1.4% low at +50% FS. The faster ring loses more, so the error acts as a small compression of the VCO pair's gain. reltol 1e-4 halves the error at 2.8 times the CPU time, and only reltol 1e-5 removes it, at eight times. CI cannot afford either, so the benches keep the present settings and their figures carry this bias.
 
 In the present-settings run, `rusage all` splits the 61.6 s of transient analysis into device evaluation (45.8 s), matrix factoring (8.4 s), solving (2.4 s) and truncation-error control (1.6 s). The remaining 3.3 s, about 5%, covers the bridges and the Icarus side of d_cosim. The edges of clk_m are breakpoints, and ngspice restarts at a short first-order step after each one. With the loop open and clk_m held low, the run needs half the time points (7,730 against 14,995) and 21% less CPU time. The clocks' real edges are part of the bench, so they stay. A clk_m made from a 16 MHz sine through two kit inverters, which has real edges but no breakpoints, took 92.7 instead of 98.1 CPU s on the first 30 µs of the linearity deck at tt (scratch copies of the deck that `signoff sim signoff/ustov.toml linearity --corner tt` writes, 2026-12-25 09:50 UTC), about 5%, so it was not taken either.
+
+## Time step of the linearity bench
+
+The linearity deck holds its largest step to 1 ns, under a seventieth of a ring period at +80% FS at the fast corner (about 14 MHz), and keeps ngspice's own truncation tolerance. `make -j2 step-check` (mk/step_check.mk) runs the deck at ff_1v98_85c as it stands and again from a copy that benches/step_check.py writes with the largest step halved and no truncation tolerance of its own, and fails when the two gain errors differ by more than half a point. Its result is recorded here.
+
+| Deck | Largest step, truncation tolerance | gain_error_pct | inl_pct_fs | Time points | Run |
+|---|---|---|---|---|---|
+| linearity.sp | 1 ns, ngspice's own | 9.522 | 0.3023 | 464,841 | the two runs of `make -j2 step-check`, 2026-12-26 05:02 to 05:27 UTC, and its comparison |
+| the halved copy | 0.5 ns, ngspice's own | 8.860 | 0.1014 | 603,910 | the same |
+
+The check misses, by 0.662 points against 0.5, so at the fast corner the deck's gain error still moves by two thirds of a point with the step, and the figure at 1 ns may lie that far or further from a converged one. The miss is the step and not the start phase at which the rings meet the windows: each deck run again with reset released 1 ns later (scratch copies, 2026-12-26 05:31 to 06:00 UTC) read 9.375 at 1 ns and 8.971 at 0.5 ns, 0.15 and 0.11 points from the runs above. A reference at 0.25 ns stopped with "Timestep too small" at 123 µs. The check stands in signoff/pending.
 
 ## Record lengths
 
