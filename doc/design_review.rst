@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. A check of the benches against the channel added B1. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
 
 Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 13:57 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics; its transistor figures are the same as in the CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. Model figures come from the sndr and agreement benches of that run, whose block benches run at the same corner and sample. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
 
@@ -70,7 +70,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - An ideal loop with K 0.2% high and VCO_p leading by 0.75 cycle shows 0.59% FS at mid-scale, and a single start phase hides it.
      - high
      - Quadrant readout: each ring's output is counted on both edges by two Gray counters and its n4 tap is sampled as a level, so an edge changes exactly one sampled bit; the quarter-cycle fraction runs through the error register and the pseudo-DCO's accumulator. Linearity now takes the worst of five window positions a level.
-     - The logic bench samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal and 0.319% FS about the slow corner's K, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
+     - The logic bench samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal, 0.319% FS about K −15.7% and up to 0.360% FS in the band that holds the slow corner's K of −27.9%, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
    * - C2
      - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input.
      - high
@@ -164,8 +164,8 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
    * - R27
      - The readout floor grows as K falls, and a coarse K grid misses the lock points.
      - high
-     - The sweep runs 1% steps over −40% to +50% and 0.1% steps about nominal and each corner's K. The corners' K spread (−16% to +37% on the drawn core) is wider than the −8% to +40% that the budget wants, because the transconductor's Gm spreads on top of the ring's K.
-     - Loop sweep: floor 0.319% FS at the slow corner's K, over the 0.25% FS budget (recorded miss); inl row met at every corner (see C1).
+     - The sweep runs 1% steps over −40% to +50% and 0.1% steps about nominal and each corner's K. The corners' K spread (−27.9% to +13.1% on the drawn core, span bench) is wider than the −8% to +40% that the budget wants, because the transconductor's Gm spreads on top of the ring's K.
+     - Loop sweep: floor 0.319% FS about K −15.7% and up to 0.360% FS in 1% steps about the slow corner's K of −27.9%, over the 0.25% FS budget (recorded miss); inl row met at every corner (see C1).
    * - R28
      - The model-moving planted fault could never be caught.
      - medium
@@ -186,3 +186,8 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - medium
      - The crossings run from mk/crossings.toml outside CI, and the crossing rows from signoff/ustov_crossings.toml, which holds only gm_op and gm_transfer, in CI.
      - ``make crossings``: doc/crossings.md. CI run: gm_headroom met at every crossing, gm_hd3 missed at ff_1v62_85c (see R25).
+   * - B1
+     - span fed 1.15 µA and no ring-output wire; linearity stepped 10 ns under xtrtol 7.
+     - medium
+     - span: 1 µA, 3 fF; linearity: 1 ns, ngspice's own tolerance.
+     - span_iref_a and span_iref_b rows, met; ``make step-check``, missed by 0.662 points.

@@ -29,7 +29,7 @@ Figures from one CI run of this design: `.ci/run` on a clean clone with an empty
 | inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.2781 | 0.2791 | 0.3478 | ≤ 0.5 | extracted | met |
 | inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.4810 (sample 2) | — | — | ≤ 0.5 | extracted | met, 0.019 of margin |
 | gain_error | gain error before trim (%) | −7.371 | −21.01 | 6.048 | not bound | extracted | recorded |
-| vco_span | open-loop VCO span over the input range (MHz) | 5.409 | 4.142 | 6.593 | ≥ 2 | extracted | met |
+| vco_span | open-loop VCO span over the input range (MHz) | 4.538 | 3.606 | 5.654 | ≥ 2 | extracted | met |
 | input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.17 | 28.71 | 21.48 | ≤ 30 | schematic | met |
 | sndr | SNDR at −6 dBFS in 500 Hz, noise below the first bin added from .noise (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model | met |
 | sndr_mismatch | the same, worst of 8 mismatch samples at tt (dB) | 71.23 (sample 2) | — | — | ≥ 68 | model | met |
@@ -42,6 +42,7 @@ Figures from one CI run of this design: `.ci/run` on a clean clone with an empty
 | flow_route | routing violations of the loop logic | 0 | — | — | 0, one run | sky130hd, stock OpenROAD flow | met |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate (ns) | 25.51 | — | — | ≥ 0, one run | the same | met |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate (ns) | 0.0919 | — | — | ≥ 0, one run | the same | met |
+| span_iref_a, span_iref_b (project) | current into each iref pin of the span bench (µA) | 0.9989 | 0.9968 | 1.0009 | 0.99 to 1.01 | extracted | met |
 | overdrive_high (project) | averaged code at the end of +150% FS | 7.5 | 6.989 | 7.5 | ≥ 6 | extracted | met |
 | overdrive_low (project) | averaged code at the end of −150% FS | 0.5331 | 0.989 | 0 | ≤ 2 | extracted | met |
 | bias_start (project) | bias lines inside 5 mV after sleep release (µs) | 9.73 | 9.88 | 12.91 | ≤ 20 | schematic | met |
@@ -63,9 +64,9 @@ What the figures say, and where the channel departs from the plan:
 - The model agrees with the whole channel on transistors to 0.32% FS at tt. Before the model's ring transfer carried the channel's 3 fF of wire on each ring output, it read 2.72% FS (doc/failures/model_ring_output_load.md).
 - The block benches that load the front end with the schematic VCOs and DAC (gm_op, gm_transfer, noise, vco_noise, bias_start) run the transconductor's tails about 10% below the whole channel, whose drawn core sets the bias through its own reference units (7.26 against 6.59 µA a tail at tt). The model therefore takes the transconductor from a copy of gm_transfer with the drawn core as its load (doc/failures/model_gm_bias_schematic_loads.md). The cause inside the bias was not traced, and the rows of those benches were not run again on the core.
 - Under mismatch each block bench of an sndr run draws its own devices, so the transconductor, the cells and the rings of one sample are each a fair sample of their block, not the devices of one circuit.
-- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about the slow corner's K. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch holds in all eight samples, with 0.019% FS of margin in sample 2. The static transfer over nine levels (`make transfer`, 13:12 UTC) reads an end-point deviation of 0.30 to 0.47% FS and misses its budget of 0.25% FS at every corner, because a level mean over a few overlapping windows carries the same floor (doc/transfer.md).
+- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about K −15.7%; the slow corner's K, −27.9%, lies in the band where the sweep's 1% steps read up to 0.36% FS. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch holds in all eight samples, with 0.019% FS of margin in sample 2. The static transfer over nine levels (`make transfer`, 13:12 UTC) reads an end-point deviation of 0.30 to 0.47% FS and misses its budget of 0.25% FS at every corner, because a level mean over a few overlapping windows carries the same floor (doc/transfer.md).
 - overload_recovery misses at tt and ff, and wake at ff, on one cause: at +50% FS the mean code sits just off a simple fraction (5 1/7 at tt, 5 1/3 at ff), the code pattern drifts through it over about a hundred samples, and the 32-sample triangular average swings past the 0.5% band with or without an overdrive or a sleep (doc/failures/recovery_wander_fast.md, doc/failures/wake_wander_fast.md). Four attempts on that idle pattern are recorded there, the last a dither in the logic run on transistors, which widened the swing. A finer readout is the known way out, and its buffers would cost more power than the limit leaves.
-- The corners' K on the drawn core runs from −17% (ss) to +41% (ff) of the design point, wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K (doc/vco.md).
+- The corners' K on the drawn core runs from −27.9% (ss) to +13.1% (ff) of the design point, a spread wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K. ss lies 20 points below that window, inside the −40% to +50% over which the loop model converts and recovers but where its floor reads up to 0.36% FS (doc/vco.md).
 - The VCO's control diode and starving devices are the kit's native NMOS (nfet_05v0_nvt), not the 1.8 V lvt device of the plan, because no lvt control path met the control-path noise budget with a usable ctl pole (doc/failures/vco_lvt_control_noise.md). The specification asks for the first channel on the kit's 1.8 V devices, so this choice is stated here plainly: the native device is a 5 V device of the same kit, run at 1.8 V inside its ratings.
 - The input pair's wells sit on vdda rather than on their sources, which the plan's block table asks for, because only the body effect closed the headroom chain at both ss and ff. The pair is w=256 l=16, which closes the headroom at the fast, hot, low-supply crossing. Its HD3 there (−78.07 dBc) stays over the project's −80 dBc after three attempts: the cubic comes from the low-pin input device near saturation, which no pair size, sink or device type of this kit moves far enough within the power limit (doc/failures/gm_cubic_hot_fast.md).
 - Analog power keeps 0.91 µW of margin at tt. The transconductor runs 5.5 tail units a side for its cubic term, and the bias mirror's PMOS branch was cut to two DAC units to make room (doc/failures/power_extracted_core.md).
@@ -96,6 +97,7 @@ Other targets, each recorded rather than run in CI:
 | `make speed` | times the convert bench at tt | below |
 | `make sndr` | the sndr bench at tt: block benches, then the model over 2^17 samples | Real-number model notes |
 | `make agreement` | the agreement bench at tt: the whole channel and the model at 10, 50 and 90% FS | Real-number model notes |
+| `make step-check` | the linearity bench at ff_1v98_85c as it stands and with its largest step halved; fails when the gain errors differ by more than half a point | doc/block_benches.md, section Time step of the linearity bench |
 | `make flow` | the flow bench's script, flow/run.sh, outside signoff with build/flow as its run folder | doc/flow.md |
 | `make curves` | draws the datasheet's curves from a sign-off run (CURVES_RUN) and from `make transfer`; installs python3-matplotlib if it is missing | doc/datasheet.md |
 

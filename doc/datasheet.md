@@ -43,7 +43,7 @@ After power-up, hold rst_n high, then take it low for at least 1 µs and release
 
 code = 4 + (span / 2) · (vinp − vinn) / 0.4 V
 
-where span is the code range over ±FS, about 4.63 codes at tt (the design point's 5 codes less the gain error below). A ring that stops for a whole sample drops valid and restarts the count, so a stalled VCO never gives a valid mid-scale code. An overdrive holds the code at its end: after ±150% FS the averaged code stays at or above 6.99 and at or below 0.99 at every corner.
+where span is the code range over ±FS, about 4.65 codes at tt (the design point's 5 codes less the gain error below). A ring that stops for a whole sample drops valid and restarts the count, so a stalled VCO never gives a valid mid-scale code. An overdrive holds the code at its end: after ±150% FS the averaged code stays at or above 6.99 and at or below 0.99 at every corner.
 
 With sleep high every analog branch is off and the iref path is open, and the channel draws 3.2 to 3.6 nA. Releasing sleep restarts the bias with a short boost, and the bias lines settle within 13 µs at every corner. The rings restart from a pulled-down node, so each wake starts from the same phase.
 
@@ -60,10 +60,10 @@ Every transistor figure comes from the CI run started 2026-12-25 at 13:57 UTC (`
 | function | step uniformity of the averaged code, five levels from −90% to +90% FS | 0.9852 | 0.9907 | 0.9437 | ≥ 0.5 | extracted |
 | analog_power | analog power at mid-scale, vdda and the iref pin (µW) | 39.09 | — | — | ≤ 40, tt | extracted |
 | sleep_current | current in sleep, vdda and the iref pin (nA) | 3.23 | 3.36 | 3.62 | ≤ 200 | extracted |
-| inl | end-point deviation of the averaged code at 10, 50 and 90% FS (% FS) | 0.2781 | 0.2791 | 0.3478 | ≤ 0.5 | extracted |
+| inl | end-point deviation of the averaged code at 10, 50 and 90% FS (% FS) | 0.1187 | 0.1400 | 0.3023 | ≤ 0.5 | extracted |
 | inl_mismatch | the same, worst of 8 mismatch samples at tt (% FS) | 0.4810 | — | — | ≤ 0.5 | extracted |
-| gain_error | gain error before trim (%) | −7.371 | −21.01 | +6.048 | not bound | extracted |
-| vco_span | VCO frequency span over the input range (MHz) | 5.409 | 4.142 | 6.593 | ≥ 2 | extracted |
+| gain_error | gain error before trim (%) | −7.096 | −21.38 | +9.522 | not bound | extracted |
+| vco_span | VCO frequency span over the input range (MHz) | 4.538 | 3.606 | 5.654 | ≥ 2 | extracted |
 | core_span | the drawn core's span, control currents of ±FS (MHz) | 5.237 | 4.536 | 5.851 | ≥ 2 | extracted |
 | input_noise | transconductor and DAC noise, 0.5 to 500 Hz, input-referred (µVrms) | 25.17 | 28.71 | 21.48 | ≤ 30 | schematic, .noise |
 | vco_noise | VCO control-path noise, 0.5 to 500 Hz, input-referred (µVrms) | 23.46 | 27.02 | 18.80 | ≤ 35 | schematic, .noise |
@@ -82,7 +82,7 @@ Every transistor figure comes from the CI run started 2026-12-25 at 13:57 UTC (`
 
 The rows overdrive_high and overdrive_low, bias_start, gm_headroom and gm_hd3 are the project's own, beside the specification's. The block benches behind input_noise, vco_noise, bias_start, gm_headroom and gm_hd3 load the transconductor with the schematic VCOs and DAC, which set its tails about 10% below those of the whole channel with its drawn core (6.59 against 7.26 µA at tt, design failure note "The model's transconductor took its bias from schematic loads"). Those figures were not taken again with the core, and the model takes the transconductor from a bench with the drawn core as its load. At the crossings of the specification's ranges (signoff/ustov_crossings.toml, same CI run) gm_headroom reads 0.0021, 0.0463 and 0.0573 V and gm_hd3 −78.07, −83.34 and −93.18 dBc at ff_1v62_85c, ff_1v98_0c and ss_1v62_85c.
 
-Gain error before trim is the measured span over ±FS against the design point's 5 codes: −7.37% at tt, −21.01% at ss_1v62_0c and +6.05% at ff_1v98_85c. It follows the transconductor's Gm and the rings' gain, and it is not bound. A chip that needs an absolute gain trims it in the decimator.
+Gain error before trim is the measured span over ±FS against the design point's 5 codes: −7.10% at tt, −21.38% at ss_1v62_0c and +9.52% at ff_1v98_85c, so a trim must cover about −22% to +10% over the three corners. At ff_1v98_85c the linearity bench reads +8.86% with its largest step halved, so that figure is known to about two thirds of a point (Benches, section Time step of the linearity bench). It follows the transconductor's Gm and the rings' gain, and it is not bound. A chip that needs an absolute gain trims it in the decimator.
 
 ## Unmet rows
 

@@ -112,7 +112,7 @@ The loop converts and recovers over the whole K range: the function figure stays
 
 ### About each corner's K
 
-The drawn core's span through the transconductor puts K at +10.5% (tt), −15.7% (ss_1v62_0c) and +36.8% (ff_1v98_85c) of the design point (design note of the VCO). A second run, `python3 model/loop_sweep.py --corner-k 10.5 -15.7 36.8 --k -16 10 37 --poles 4 --log build/model/loop_sweep_corners.log`, started 2026-12-25 at 05:28 UTC and finished at 05:40 UTC (3,604 vvp runs), took 0.1% steps within ±1% of each of them with a 4 MHz pole, near the drawn core's ctl pole.
+The span bench of that time, whose copies took 1.15 µA of reference and no ring-output wire, put K at +10.5% (tt), −15.7% (ss_1v62_0c) and +36.8% (ff_1v98_85c) of the design point. A second run, `python3 model/loop_sweep.py --corner-k 10.5 -15.7 36.8 --k -16 10 37 --poles 4 --log build/model/loop_sweep_corners.log`, started 2026-12-25 at 05:28 UTC and finished at 05:40 UTC (3,604 vvp runs), took 0.1% steps within ±1% of each of them with a 4 MHz pole, near the drawn core's ctl pole.
 
 | About | Worst floor (% FS) | At K | Worst window (% FS) |
 |---|---|---|---|
@@ -121,9 +121,9 @@ The drawn core's span through the transconductor puts K at +10.5% (tt), −15.7%
 | ss_1v62_0c, −15.7% | 0.3194 | −14.7% | 0.2418 |
 | ff_1v98_85c, +36.8% | 0.2552 | +35.8% | 0.2293 |
 
-The CI run of this landing, after a later change to the bias mirror, read the span at +9.8%, −16.8% and +40.5% of the design point. The tenth steps were not run again about those points: tt's lies inside its window, ss_1v62_0c's 0.1% beyond it, and ff_1v98_85c's 2.7% above its window, where the 1% steps of the main sweep give at most 0.25% FS (5 MHz pole, +21% to +50%). At the three whole-bench points (K −16%, +10% and +37%) the function figure was at least 0.9914, recovery at most 36 samples, and the overdrive codes at least 7.4485 and at most 0.5809.
+The span bench, with 1 µA into each copy and the channel's wire on the ring outputs, now puts K at −9.2% (tt), −27.9% (ss_1v62_0c) and +13.1% (ff_1v98_85c) of the design point (design note of the VCO, section Results). The tenth steps were not run about these points, so the table above does not hold them. In the 1% steps of the main sweep, tt's band (−20% to −9%) reads a floor of at most 0.3162% FS, ss_1v62_0c's (−40% to −21%) at most 0.3150% FS with a 2 MHz pole and 0.3604% FS with a 5 MHz pole, and ff_1v98_85c's (+9% to +20%) at most 0.2726% FS. At the three whole-bench points of the earlier K (−16%, +10% and +37%) the function figure was at least 0.9914, recovery at most 36 samples, and the overdrive codes at least 7.4485 and at most 0.5809.
 
-The quantization floor misses its budget of 0.25% FS in the plan's end-point linearity table. It is 0.26% FS about nominal, 0.32% FS about the lowest corner's K, and 0.32% (2 MHz pole) to 0.36% FS (5 MHz pole) at its worst over the whole range, at K −13% and −31%. The quadrant readout took the floor from 0.63% FS to well under half of that, close to the per-sample model's 0.23%; what remains is set by the integer output code. With 0.32% FS at the slow corner the specification's 0.5% FS leaves 0.18% FS for nonlinearity and mismatch, against the 0.25% that their budgets take together, so the linearity row has less margin at ss_1v62_0c than the plan intended. Narrowing the corners' K spread (design note of the VCO, Open points) is the way to recover it.
+The quantization floor misses its budget of 0.25% FS in the plan's end-point linearity table. It is 0.26% FS about nominal, 0.32% FS about K −15.7%, and 0.32% (2 MHz pole) to 0.36% FS (5 MHz pole) at its worst over the whole range, at K −13% and −31%, the second in the band that holds the slow corner's K of −27.9%. The quadrant readout took the floor from 0.63% FS to well under half of that, close to the per-sample model's 0.23%; what remains is set by the integer output code. With up to 0.36% FS at the slow corner the specification's 0.5% FS leaves 0.14% FS for nonlinearity and mismatch, against the 0.25% that their budgets take together, so the linearity row has less margin at ss_1v62_0c than the plan intended. Narrowing the corners' K spread (design note of the VCO, Open points) is the way to recover it.
 
 ## Drawn ring in the model
 

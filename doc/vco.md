@@ -42,7 +42,7 @@ Every control device is one w=1.114 l=20 unit, so nothing needs splitting.
 
 ## Results
 
-The ring in this file was drawn (layout note) and every whole-channel bench simulates it extracted. Its figures below come from the CI run of this landing (README, Results), started 2026-12-25 at 06:36 UTC. vco_noise runs the schematic ring, and span the extracted core through the schematic transconductor.
+The ring in this file was drawn (layout note) and every whole-channel bench simulates it extracted. Its figures below come from the CI run started 2026-12-25 at 06:36 UTC, except the two span rows, which come from `signoff sim signoff/ustov.toml span` at each corner on 2026-12-26 between 05:05 and 05:10 UTC. vco_noise runs the schematic ring, and span the extracted core through the schematic transconductor, with 1 µA into each copy's iref pin and the channel's 3 fF of wire on each ring output and quadrature node.
 
 | Figure | tt | ss_1v62_0c | ff_1v98_85c | Bench |
 |---|---|---|---|---|
@@ -54,8 +54,8 @@ The ring in this file was drawn (layout note) and every whole-channel bench simu
 | capacitance on ctl (pF) | 0.639 | 0.647 | 0.638 | vco_noise |
 | ctl at mid-scale (V) | 0.492 | 0.521 | 0.459 | vco_noise |
 | control current at mid-scale (µA) | 3.85 | 3.75 | 3.97 | vco_noise |
-| vco_span_mhz, extracted core through the transconductor | 5.489 | 4.158 | 7.026 | span |
-| K against the design point of 5 MHz | +9.8% | −16.8% | +40.5% | span |
+| vco_span_mhz, extracted core through the transconductor | 4.538 | 3.606 | 5.654 | span |
+| K against the design point of 5 MHz | −9.2% | −27.9% | +13.1% | span |
 | core_span, the drawn core alone (MHz) | 5.237 | 4.536 | 5.851 | core_span |
 
 The bench adds 20 fF of wire on ctl, while the drawn core's extraction puts about 147 fF on each control net, so the pole of the drawn core is about 3.7 MHz at tt rather than 4.4 MHz. The loop model was run with poles of 2 and 5 MHz and of 4 MHz about each corner's K (loop model note), which brackets both.
@@ -68,9 +68,11 @@ The drawn ring nodes carry 6.6 to 8.9 fF of wiring against the 4.5 fF that the s
 |---|---|---|---|---|---|
 | 8 | 0.975 | 4.487 | 3.520 | 5.631 | ss at −30% of the design point, where the loop's floor is highest |
 | 6 | 1.3 | 6.759 | 4.999 | 8.305 | ff at +66%, past the +50% that the loop is shown for |
-| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept, every corner inside −16% to +37% (with the bias mirror's PMOS branch as it then was; 5.489, 4.158 and 7.026 in the CI run) |
+| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept |
 
-The spread between ss and ff (a ratio of 0.62) is wider than the −8% to +40% window of the plan's floor budget (0.66), because the transconductor's Gm spreads −10% and +17% over the corners on top of the ring's own −7% and +2%. So no choice of units fits the window, and the seven-unit ring places both ends inside the range where the loop model's floor stays near 0.25 to 0.32% FS.
+These three runs fed each copy of the span bench 1.15 µA and left out the ring outputs' wire. On the present bench the kept ring reads 4.538, 3.606 and 5.654 MHz (Results).
+
+The spread between ss and ff (a ratio of 0.64) is wider than the −8% to +40% window of the plan's floor budget (0.66), because the transconductor's Gm spreads −10% and +17% over the corners on top of the ring's own −7% and +2%. So no choice of units fits the window. Every corner's K (−27.9% to +13.1%) lies inside the −40% to +50% over which the loop model shows the loop converting and recovering, but ss_1v62_0c's lies 20 points below the window, in the band from −40% to −21% where the loop sweep's 1% steps read a floor of up to 0.3150% FS with a 2 MHz ctl pole and 0.3604% FS with a 5 MHz pole (loop model note). The loop model's 0.1% steps were taken about −15.7%, not about −27.9%.
 
 The two hand benches run from a scratch folder with a corner file, for example:
 
@@ -79,7 +81,7 @@ mkdir -p build/blocks/vco && cd build/blocks/vco
 USTOV_CORNER=$PWD/../../../benches/corners/ss_1v62_0c.spice ngspice -b ../../../benches/vco_tune.sp
 ```
 
-vco_tune drives three rings from PMOS mirrors at the −FS, mid-scale and +FS control currents (2.64, 3.84 and 5.04 µA), so its K is the ring's own. The span through the transconductor spreads more (4.78 to 6.41 MHz) than the ring's own K (2.10 to 2.31 MHz/µA), because the degeneration resistor's Gm falls at ss_1v62_0c and rises at ff_1v98_85c.
+vco_tune drives three rings from PMOS mirrors at the −FS, mid-scale and +FS control currents (2.64, 3.84 and 5.04 µA), so its K is the ring's own. The span through the transconductor spreads more (3.606 to 5.654 MHz, Results) than the ring's own K (2.10 to 2.31 MHz/µA), because the degeneration resistor's Gm falls at ss_1v62_0c and rises at ff_1v98_85c.
 
 The ctl pole is the diode's conductance (gm plus gds of the seven units) over the capacitance on ctlp: the gates of the 14 units, each counted at a diode unit's capacitance, the input pair's drain, the eight DAC switches' drains and the bench's 20 fF of wire. Other devices that the transconductor hangs on ctl add a few fF and are not counted. An admittance read from an AC run was tried instead and dropped, because the static ring couples into ctl through the starving devices and the reading moved with frequency (0.47 pF at 1 MHz at ss_1v62_0c, negative below 30 kHz).
 

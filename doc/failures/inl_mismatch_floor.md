@@ -6,7 +6,7 @@
 
 ## Cause
 
-The quadrant readout leaves a window floor of about 0.28% FS about tt's K (+10.5% on the drawn core) in the loop model, over the plan's 0.25% budget (loop model note, About each corner's K). Each mismatch sample moves the two rings' gains and offsets apart, so each level locks at another phase pattern, and the floor and the pair's and cells' mismatch add in the worst samples. Which of the two dominates has not been measured.
+The quadrant readout leaves a window floor of about 0.28% FS about K +10.5%, tt's K by the span bench of that time (−9.2% on the present bench), in the loop model, over the plan's 0.25% budget (loop model note, About each corner's K). Each mismatch sample moves the two rings' gains and offsets apart, so each level locks at another phase pattern, and the floor and the pair's and cells' mismatch add in the worst samples. Which of the two dominates has not been measured.
 
 ## Attempt 1: the quadrant readout as landed
 
@@ -14,7 +14,7 @@ The figures under Seen are the first attempt, the quadrant readout with the frac
 
 ## Attempt 2: ring-pair mismatch and the drawn ring in the loop model
 
-What: the loop model was given each ring's own K and free-running offset, the drawn ring's duty cycles and tap lag measured on the extracted core at tt, its mid-code frequency (7.53 MHz) and its stronger DAC (1.216 times the model's cell), and swept at tt's K (+10.5%) over K mismatch of ±3%, ±4% and ±6% and pair offsets up to ±0.2 MHz, 40 start phases each (loop model note, Drawn ring and pair mismatch).
+What: the loop model was given each ring's own K and free-running offset, the drawn ring's duty cycles and tap lag measured on the extracted core at tt, its mid-code frequency (7.53 MHz) and its stronger DAC (1.216 times the model's cell), and swept at K +10.5% over K mismatch of ±3%, ±4% and ±6% and pair offsets up to ±0.2 MHz, 40 start phases each (loop model note, Drawn ring and pair mismatch).
 
 Why: the samples' level means move by up to 0.08 code and their gain error spreads over 1.5%, which a pair offset of about 0.2 MHz and a K mismatch of a few percent would give, so the floor was expected to rise to a sample-4-like figure at some point of that grid.
 

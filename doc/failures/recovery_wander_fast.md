@@ -6,7 +6,7 @@
 
 ## Cause
 
-Not found yet. The loop model, with the ring's duty cycle at one half and its tap at 4/14 of a cycle, shows at most 0.26% FS of wander at this corner's K (+37%) and recovers within 36 samples. The drawn ring's rising edges are unstarved and take a few nanoseconds, so nearly all of its delay is in the falls. Its output's duty cycle and its tap's place in the cycle then differ from the model's, and the quadrants are uneven, which is the first suspect for a slower and larger idle pattern of the averaged code.
+Not found yet. The loop model, with the ring's duty cycle at one half and its tap at 4/14 of a cycle, shows at most 0.26% FS of wander at K +37%, this corner's K by the span bench of that time (+13.1% on the present bench), and recovers within 36 samples. The drawn ring's rising edges are unstarved and take a few nanoseconds, so nearly all of its delay is in the falls. Its output's duty cycle and its tap's place in the cycle then differ from the model's, and the quadrants are uneven, which is the first suspect for a slower and larger idle pattern of the averaged code.
 
 ## Attempt 1: longer records and the band on the measured span
 
