@@ -40,13 +40,14 @@ test-python:
 test-model: $(MODEL_BUILD)/ustov_loop_sweep_tb.vvp $(MODEL_BUILD)/ustov_model_tb.vvp
 	$(PYTHON) -m pytest -q model/test_loop_sweep.py model/test_model.py
 
-# Run every configuration whole, and fail at the end if any of them failed
+# Run every configuration whole, print the pending list, and fail at the end if any of them failed
 # signoff builds nothing, so the drawn core is built here first.
 signoff: rtl layout
 	@failed=""; for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config -j $(JOBS) || failed="$$failed $$config"; \
 	done; \
+	echo "signoff: pending, each item with its figure and reason"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 clean:

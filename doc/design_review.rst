@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan, and fixed afterwards. A second reading of the plan added C1 to C3. A review of the first channel that converts on transistors, with short simulations of each case, added R11 to R24, and two later readings of the revised plan added R25 to R31. A check of the benches against the channel added B1. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the state of that test in this landing.
 
-Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-25 at 13:57 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics; its transistor figures are the same as in the CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. Model figures come from the sndr and agreement benches of that run, whose block benches run at the same corner and sample. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
+Figures name their run. "CI run" is ``signoff run`` of every configuration inside ``.ci/run`` on a clean clone, started 2026-12-26 at 06:24 UTC, with the drawn core extracted in every bench that instantiates it and the other blocks on their schematics; every figure but those of the span and linearity benches is the same as in the CI runs of 2026-12-25 on the same circuits. Model figures come from the sndr and agreement benches of that run, whose block benches run at the same corner and sample. "Loop sweep" is ``make loop-sweep`` of 2026-12-25 03:17 UTC and its run about each corner's K of 05:28 UTC (doc/loop_model.md). tt is 1.8 V and 25 °C, ss is ss_1v62_0c and ff is ff_1v98_85c.
 
 Severity: **high** breaks a specification row, **medium** eats a budget or hides a fault from a bench, **low** costs margin only.
 
@@ -70,7 +70,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - An ideal loop with K 0.2% high and VCO_p leading by 0.75 cycle shows 0.59% FS at mid-scale, and a single start phase hides it.
      - high
      - Quadrant readout: each ring's output is counted on both edges by two Gray counters and its n4 tap is sampled as a level, so an edge changes exactly one sampled bit; the quarter-cycle fraction runs through the error register and the pseudo-DCO's accumulator. Linearity now takes the worst of five window positions a level.
-     - The logic bench samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal, 0.319% FS about K −15.7% and up to 0.360% FS in the band that holds the slow corner's K of −27.9%, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.2781, 0.2791 and 0.3478% FS, met; inl_mismatch met in all 8 samples, worst 0.4810% FS at sample 2 (0.5958% FS in the run of 06:36 UTC with the pair at w=256 l=8 and longer levels, the same floor read at other start phases; doc/failures/inl_mismatch_floor.md).
+     - The logic bench samples on each edge of both signals: within one quadrant, passes. Loop sweep: the review case reads 0.1469% FS; the floor is 0.258% FS about nominal, 0.319% FS about K −15.7% and up to 0.360% FS in the band that holds the slow corner's K of −27.9%, over the plan's budget of 0.25% FS (recorded miss). inl row, CI run: 0.1187, 0.1400 and 0.3023% FS, met; inl_mismatch met in all 8 samples, worst 0.1986% FS at sample 3, with the linearity bench at a 1 ns step under ngspice's own truncation tolerance (doc/failures/inl_mismatch_floor.md).
    * - C2
      - A +150% FS overdrive at K +40% wrapped the modulo-64 error and read as a negative input.
      - high
@@ -180,7 +180,7 @@ Severity: **high** breaks a specification row, **medium** eats a budget or hides
      - CI time was not budgeted for what the remaining work adds.
      - medium
      - Each bench's circuit time, CPU seconds and corners are tabled from the CI run.
-     - doc/block_benches.md, sections CI time, Simulator settings and Record lengths: 3,233 s of wall time on 8 cores in the CI run, over the specification's aim of 30 minutes, because the whole-channel benches run at 2.6 to 3.1 CPU s a µs against the plan's 2, no simulator setting helps without moving the rings' phases, and the model's benches and the planted faults add about 4,200 s of runs (missed, recorded).
+     - doc/block_benches.md, sections CI time, Simulator settings and Record lengths: 4,181 s of wall time on 8 cores in the CI run, over the specification's aim of 30 minutes and over an hour, because the linearity bench runs at 6.2 to 6.9 CPU s a µs at its 1 ns step (B1) and the other whole-channel benches at 2.6 to 2.9 against the plan's 2, no simulator setting helps without moving the rings' phases, and the model's benches and the planted faults add about 3,400 s of runs (missed, recorded).
    * - R31
      - A crossing kept as a row would run every locked row at that corner.
      - medium

@@ -19,16 +19,16 @@ Every analog block is hand-written transistors on the kit, and the loop logic is
 
 ## Results
 
-Figures from one CI run of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-25 at 13:57 UTC, which ran `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. It passed (exit 0) in 3,233 s. A second run, started at 15:02 UTC after the flow script and the dependency check gained their default folders, passed in 3,250 s with identical figures. A third, started at 16:09 UTC after a clean-up of the measurement code (numpy's FFT in the spectrum, one wrdata reader), passed in 3,146 s with the same figures. The transistor figures are the same as in the three earlier CI runs of 10:01, 10:51 and 12:15 UTC on the same circuits. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block; "model" means the real-number model, whose parameters come from block benches of the same corner and sample with the core extracted in them. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low). The datasheet (doc/datasheet.md) gives the same figures for a user of the channel, with its curves.
+Figures from one CI run of this design: `.ci/run` on a clean clone with an empty HOME, started 2026-12-26 at 06:24 UTC, which ran `signoff run` whole on signoff/ustov.toml, signoff/ustov_core.toml and signoff/ustov_crossings.toml. It passed (exit 0) in 4,181 s. Every figure but those of the span and linearity benches is the same as in the CI runs of 2026-12-25 on the same circuits. "Extracted" means that the drawn core's extracted netlist was simulated with the other blocks on their schematics, as each run's cells.spice shows; "schematic" means that the bench holds no drawn block; "model" means the real-number model, whose parameters come from block benches of the same corner and sample with the core extracted in them. signoff's own table marks the channel's rows "schematic" because they name no cell, and only the core's own rows, which name ustov_core, "layout". tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low). The datasheet (doc/datasheet.md) gives the same figures for a user of the channel, with its curves.
 
 | Row | Figure | tt | ss | ff | Limit | Netlist | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function | step uniformity of the averaged code | 0.9852 | 0.9907 | 0.9437 | ≥ 0.5 | extracted | met |
 | analog_power | analog power, vdda and the iref pin (µW) | 39.09 | — | — | ≤ 40, tt only | extracted | met |
 | sleep_current | current in sleep, vdda and the iref pin (nA) | 3.23 | 3.36 | 3.62 | ≤ 200 | extracted | met |
-| inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.2781 | 0.2791 | 0.3478 | ≤ 0.5 | extracted | met |
-| inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.4810 (sample 2) | — | — | ≤ 0.5 | extracted | met, 0.019 of margin |
-| gain_error | gain error before trim (%) | −7.371 | −21.01 | 6.048 | not bound | extracted | recorded |
+| inl | end-point deviation at 10, 50, 90% FS, worst of five window positions (% FS) | 0.1187 | 0.1400 | 0.3023 | ≤ 0.5 | extracted | met |
+| inl_mismatch | same, worst of 8 mismatch samples at tt (% FS) | 0.1986 (sample 3) | — | — | ≤ 0.5 | extracted | met |
+| gain_error | gain error before trim (%) | −7.096 | −21.38 | 9.522 | not bound | extracted | recorded; at ff it moves by 0.662 with the step halved (`make step-check`, pending) |
 | vco_span | open-loop VCO span over the input range (MHz) | 4.538 | 3.606 | 5.654 | ≥ 2 | extracted | met |
 | input_noise | gm and DAC noise, 0.5 to 500 Hz, worst of codes 4, 6, 8 (µVrms) | 25.17 | 28.71 | 21.48 | ≤ 30 | schematic | met |
 | sndr | SNDR at −6 dBFS in 500 Hz, noise below the first bin added from .noise (dB) | 71.32 | 69.90 | 72.76 | ≥ 68 | model | met |
@@ -54,9 +54,9 @@ Figures from one CI run of this design: `.ci/run` on a clean clone with an empty
 | gm_headroom at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (V) | 0.0532 | — | 0.0021, 0.0463, 0.0573 | ≥ 0 | schematic | met |
 | gm_hd3 at the crossings (project, signoff/ustov_crossings.toml) | tt, ff_1v62_85c, ff_1v98_0c, ss_1v62_85c (dBc) | −86.13 | — | −78.07, −83.34, −93.18 | ≤ −80 | schematic | missed at ff_1v62_85c, out of reach after three recorded attempts (doc/attempts/), pending |
 
-The mismatch samples of sndr read 71.87, 71.23, 71.34, 72.50, 72.54, 71.45, 72.40 and 71.31 dB. The logic, reset and flow benches are commands with no corner, so their rows hold at tt alone and each ran once.
+The mismatch samples of sndr read 71.87, 71.23, 71.34, 72.50, 72.54, 71.45, 72.40 and 71.31 dB, and those of inl 0.1199, 0.1610, 0.1986, 0.1194, 0.1182, 0.0795, 0.1587 and 0.1192% FS. The logic, reset and flow benches are commands with no corner, so their rows hold at tt alone and each ran once.
 
-The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. The loop logic routes in 1,065 cells with taps, 9,639 µm² of cells in a core of 22,778 µm². The four planted faults were caught in the same run: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row (−6.90 MHz at ff), every guard ring strapped to its device's source in the core's layout script (tests/faults/core_layout_slip.patch) by LVS, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch) by the logic_bench row (9 failing cases), and the degeneration resistor at a tenth of its length (tests/faults/gm_degeneration_short.patch) by the sndr row (12.84 to 14.86 dB, the sixfold gain overloading the loop). The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
+The drawn core passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS (153 devices and 20 ports match); it is 11,784 µm² with 1,010 fF of extracted wiring. The loop logic routes in 1,065 cells with taps, 9,639 µm² of cells in a core of 22,778 µm². The four planted faults were caught in the same run: the transconductor's drains uncrossed (tests/faults/gm_drains_uncrossed.patch) by the vco_span row (−5.63 MHz at ff), every guard ring strapped to its device's source in the core's layout script (tests/faults/core_layout_slip.patch) by LVS, a DWA pointer that never advances (tests/faults/dwa_pointer_stuck.patch) by the logic_bench row (9 failing cases), and the degeneration resistor at a tenth of its length (tests/faults/gm_degeneration_short.patch) by the sndr row (12.84 to 14.86 dB, the sixfold gain overloading the loop). The verdicts are SIGNOFF OPEN for signoff/ustov.toml and signoff/ustov_crossings.toml and SIGNOFF PASS for signoff/ustov_core.toml: everything that failed stands in signoff/pending.
 
 What the figures say, and where the channel departs from the plan:
 
@@ -64,7 +64,7 @@ What the figures say, and where the channel departs from the plan:
 - The model agrees with the whole channel on transistors to 0.32% FS at tt. Before the model's ring transfer carried the channel's 3 fF of wire on each ring output, it read 2.72% FS (doc/failures/model_ring_output_load.md).
 - The block benches that load the front end with the schematic VCOs and DAC (gm_op, gm_transfer, noise, vco_noise, bias_start) run the transconductor's tails about 10% below the whole channel, whose drawn core sets the bias through its own reference units (7.26 against 6.59 µA a tail at tt). The model therefore takes the transconductor from a copy of gm_transfer with the drawn core as its load (doc/failures/model_gm_bias_schematic_loads.md). The cause inside the bias was not traced, and the rows of those benches were not run again on the core.
 - Under mismatch each block bench of an sndr run draws its own devices, so the transconductor, the cells and the rings of one sample are each a fair sample of their block, not the devices of one circuit.
-- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about K −15.7%; the slow corner's K, −27.9%, lies in the band where the sweep's 1% steps read up to 0.36% FS. That is still over the plan's floor budget of 0.25% FS, and on transistors the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). inl_mismatch holds in all eight samples, with 0.019% FS of margin in sample 2. The static transfer over nine levels (`make transfer`, 13:12 UTC) reads an end-point deviation of 0.30 to 0.47% FS and misses its budget of 0.25% FS at every corner, because a level mean over a few overlapping windows carries the same floor (doc/transfer.md).
+- The quadrant readout took the window's quantization floor from 0.63% FS to 0.26% FS about nominal K in the loop model, and 0.32% FS about K −15.7%; the slow corner's K, −27.9%, lies in the band where the sweep's 1% steps read up to 0.36% FS. That is still over the plan's floor budget of 0.25% FS, and on transistors, in the recovery and wake benches, which run under xtrtol 7, the settled average swings about twice as far as in the model, for a reason not yet found (doc/loop_model.md, section Drawn ring in the model). The linearity bench, under ngspice's own truncation tolerance, reads 0.12 to 0.30% FS at the corners, and inl_mismatch holds in all eight samples, at most 0.1986% FS (sample 3). The static transfer over nine levels (`make transfer`, 13:12 UTC) reads an end-point deviation of 0.30 to 0.47% FS and misses its budget of 0.25% FS at every corner, because a level mean over a few overlapping windows carries the same floor (doc/transfer.md).
 - overload_recovery misses at tt and ff, and wake at ff, on one cause: at +50% FS the mean code sits just off a simple fraction (5 1/7 at tt, 5 1/3 at ff), the code pattern drifts through it over about a hundred samples, and the 32-sample triangular average swings past the 0.5% band with or without an overdrive or a sleep (doc/failures/recovery_wander_fast.md, doc/failures/wake_wander_fast.md). Four attempts on that idle pattern are recorded there, the last a dither in the logic run on transistors, which widened the swing. A finer readout is the known way out, and its buffers would cost more power than the limit leaves.
 - The corners' K on the drawn core runs from −27.9% (ss) to +13.1% (ff) of the design point, a spread wider than the −8% to +40% of the floor budget, because the transconductor's Gm spreads on top of the ring's own K. ss lies 20 points below that window, inside the −40% to +50% over which the loop model converts and recovers but where its floor reads up to 0.36% FS (doc/vco.md).
 - The VCO's control diode and starving devices are the kit's native NMOS (nfet_05v0_nvt), not the 1.8 V lvt device of the plan, because no lvt control path met the control-path noise budget with a usable ctl pole (doc/failures/vco_lvt_control_noise.md). The specification asks for the first channel on the kit's 1.8 V devices, so this choice is stated here plainly: the native device is a 5 V device of the same kit, run at 1.8 V inside its ratings.
@@ -119,4 +119,4 @@ Other targets, each recorded rather than run in CI:
 
 ## Speed and CI time
 
-The CI run above took 3,233 s of wall time on 8 cores, tests and the three sign-offs together, which misses the specification's aim of 30 minutes. Each bench's circuit time and wall time are in doc/block_benches.md, section CI time. The whole-channel benches run at 2.6 to 3.1 CPU s a microsecond of circuit time against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). The model's sndr command takes 228 to 281 s a run and runs eleven times, the agreement command 279 s, and the planted faults another 472 s after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.
+The CI run above took 4,181 s of wall time on 8 cores, tests and the three sign-offs together, which misses the specification's aim of 30 minutes and also takes more than an hour. Each bench's circuit time and wall time are in doc/block_benches.md, section CI time. The linearity bench alone, at a 1 ns step under ngspice's own truncation tolerance, takes 1,276 to 1,419 s a run, 6.2 to 6.9 CPU s a microsecond, and runs eleven times, 14,893 s in all, about half of the runs' time. The other whole-channel benches run at 2.6 to 2.9 CPU s a microsecond of circuit time against the plan's budget of 2, the records are already cut to what their figures use, and no ngspice setting tried makes the run faster without moving the rings' phases (doc/block_benches.md, section Simulator settings). The model's sndr command takes 193 to 241 s a run and runs eleven times, the agreement command 273 s, and the planted faults another 465 s after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest runs, start last and end the run.

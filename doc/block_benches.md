@@ -40,27 +40,27 @@ Two record benches run outside CI, because their circuit time is too long for it
 
 ## CI time
 
-Each figure below is the wall time of one run in the clean-clone CI run of this design (`.ci/run`, started 2026-12-25 at 13:57 UTC, 3,233 s in all on 8 cores, green), from the run's netlist to its last output. Every ngspice run is one thread and signoff ran 8 at a time on 8 cores with nothing else on the machine, so the wall time of a run is close to its CPU time. The agreement bench runs its three transistor levels as three ngspice processes at once.
+Each figure below is the wall time of one run in the clean-clone CI run of this design (`.ci/run`, started 2026-12-26 at 06:24 UTC, 4,181 s in all on 8 cores, green), from the run's netlist to its last output. Every ngspice run is one thread and signoff ran 8 at a time on 8 cores with nothing else on the machine, so the wall time of a run is close to its CPU time. The agreement bench runs its three transistor levels as three ngspice processes at once.
 
 | Bench | Circuit time | Runs | Seconds a run | Seconds in all | CPU s a µs |
 |---|---|---|---|---|---|
-| convert | 265 µs | tt, ss, ff | 755, 705, 750 | 2,210 | 2.7 to 2.8 |
-| linearity | 207 µs | tt, ss, ff and 8 mismatch samples at tt | 547 to 622 | 6,583 | 2.6 to 3.0 |
-| recovery | 388 µs | tt, ss, ff | 1,221, 1,124, 1,203 | 3,548 | 2.9 to 3.1 |
-| wake | 325 µs | tt, ss, ff | 986, 936, 1,019 | 2,942 | 2.9 to 3.1 |
-| power | 30 µs | tt | 197 | 197 | 6.6 |
-| sleep | 29 µs | tt, ss, ff | 47, 44, 48 | 139 | 1.5 to 1.7 |
-| bias_start | 60 µs | tt, ss, ff | 216, 187, 147 | 551 | 2.5 to 3.6 |
-| span | 7 µs | tt, ss, ff | 63, 62, 71 | 196 | 8.9 to 10.1 |
-| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff, and gm_op and gm_transfer at three crossings | 1 to 10 | 68 | |
-| sndr | block decks and 131,161 µs of the model | tt, ss, ff and 8 mismatch samples at tt | 228 to 281 | 2,785 | |
-| agreement | 3 × 69 µs of the whole channel, and the model | tt | 279 (619 CPU s) | 279 | |
-| logic, reset | Icarus | one run each | 6, under 1 | 6 | |
-| flow | stock OpenROAD flow, two cores | one run | 172 | 172 | |
-| core_span (core configuration) | 7 µs | tt, ss, ff | about 6 | 19 | |
-| planted faults (the faults check) | span at three corners, logic, sndr at three corners | | | 472 | |
+| convert | 265 µs | tt, ss, ff | 760, 717, 768 | 2,245 | 2.7 to 2.9 |
+| linearity | 207 µs | tt, ss, ff and 8 mismatch samples at tt | 1,276 to 1,419 | 14,893 | 6.2 to 6.9 |
+| recovery | 388 µs | tt, ss, ff | 1,124, 1,056, 1,077 | 3,257 | 2.7 to 2.9 |
+| wake | 325 µs | tt, ss, ff | 873, 834, 949 | 2,656 | 2.6 to 2.9 |
+| power | 30 µs | tt | 189 | 189 | 6.3 |
+| sleep | 29 µs | tt, ss, ff | 44, 40, 46 | 130 | 1.4 to 1.6 |
+| bias_start | 60 µs | tt, ss, ff | 192, 179, 146 | 517 | 2.4 to 3.2 |
+| span | 7 µs | tt, ss, ff | 50, 50, 67 | 167 | 7.1 to 9.6 |
+| gm_op, gm_transfer, noise, vco_noise | operating point, DC sweep and .noise | tt, ss, ff, and gm_op and gm_transfer at three crossings | 1 to 11 | about 85 | |
+| sndr | block decks and 131,161 µs of the model | tt, ss, ff and 8 mismatch samples at tt | 193 to 241 | 2,312 | |
+| agreement | 3 × 69 µs of the whole channel, and the model | tt | 273 | 273 | |
+| logic, reset | Icarus | one run each | 5, under 1 | 5 | |
+| flow | stock OpenROAD flow, two cores | one run | 144 | 144 | |
+| core_span (core configuration) | 7 µs | tt, ss, ff | about 6 | 20 | |
+| planted faults (the faults check) | span at three corners, logic, sndr at three corners | | | 465 | |
 
-The runs of signoff/ustov.toml add up to about 19,900 s, so 8 cores need at least about 2,490 s, and its spec check took 2,693 s and its faults check 472 s more, because signoff runs the planted faults after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest, start only after the eight mismatch samples of linearity and the eleven sndr runs. The whole-channel benches ran at 2.6 to 3.1 CPU s a microsecond against the plan's budget of 2 (3.2 to 3.7 in the CI runs of 10:01 and 10:51 UTC, which shared the machine with scratch runs for part of the time). The model's benches add about 3,700 s of runs and the faults check about 470 s, so the CI run misses the specification's aim of 30 minutes by a wide margin.
+The runs of signoff/ustov.toml add up to about 26,900 s, so 8 cores need at least about 3,360 s, and its spec check took 3,651 s and its faults check 465 s more, because signoff runs the planted faults after the rows. signoff starts the runs in the order of the specification's rows, so recovery and wake, the longest after linearity, start only after the eight mismatch samples of linearity and the eleven sndr runs. The linearity bench, at a 1 ns step under ngspice's own truncation tolerance, takes more than half of the runs' time, and the other whole-channel benches ran at 2.6 to 2.9 CPU s a microsecond against the plan's budget of 2. The model's benches add about 2,600 s of runs and the faults check about 470 s, so the CI run misses the specification's aim of 30 minutes by a wide margin and takes more than an hour.
 
 ## Simulator settings
 

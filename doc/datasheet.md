@@ -53,7 +53,7 @@ iref comes from outside the channel, like the clocks, so its noise belongs to th
 
 ## Performance
 
-Every transistor figure comes from the CI run started 2026-12-25 at 13:57 UTC (`.ci/run` on a clean clone with an empty HOME, signoff run whole on every configuration), and every model figure from the sndr and agreement benches of the same run. "Extracted" means that the drawn core (two VCOs and the DAC) was simulated from its extracted netlist with the other blocks on their schematics. "Schematic" means that the bench holds no drawn block. "Model" means the real-number model with its parameters from block benches of the same corner and sample, the core extracted in them. tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
+Every transistor figure comes from the CI run started 2026-12-26 at 06:24 UTC (`.ci/run` on a clean clone with an empty HOME, signoff run whole on every configuration), and every model figure from the sndr and agreement benches of the same run. "Extracted" means that the drawn core (two VCOs and the DAC) was simulated from its extracted netlist with the other blocks on their schematics. "Schematic" means that the bench holds no drawn block. "Model" means the real-number model with its parameters from block benches of the same corner and sample, the core extracted in them. tt is 1.8 V and 25 °C, ss is ss_1v62_0c (1.62 V, 0 °C, resistors and capacitors high) and ff is ff_1v98_85c (1.98 V, 85 °C, low).
 
 | Row | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every transistor figure comes from the CI run started 2026-12-25 at 13:57 UTC (`
 | analog_power | analog power at mid-scale, vdda and the iref pin (µW) | 39.09 | — | — | ≤ 40, tt | extracted |
 | sleep_current | current in sleep, vdda and the iref pin (nA) | 3.23 | 3.36 | 3.62 | ≤ 200 | extracted |
 | inl | end-point deviation of the averaged code at 10, 50 and 90% FS (% FS) | 0.1187 | 0.1400 | 0.3023 | ≤ 0.5 | extracted |
-| inl_mismatch | the same, worst of 8 mismatch samples at tt (% FS) | 0.4810 | — | — | ≤ 0.5 | extracted |
+| inl_mismatch | the same, worst of 8 mismatch samples at tt (% FS) | 0.1986 | — | — | ≤ 0.5 | extracted |
 | gain_error | gain error before trim (%) | −7.096 | −21.38 | +9.522 | not bound | extracted |
 | vco_span | VCO frequency span over the input range (MHz) | 4.538 | 3.606 | 5.654 | ≥ 2 | extracted |
 | core_span | the drawn core's span, control currents of ±FS (MHz) | 5.237 | 4.536 | 5.851 | ≥ 2 | extracted |
@@ -102,7 +102,7 @@ The first three curves are drawn by `make curves` (scripts/curves.py) from the r
 
 ![Output spectrum of the model at tt](spectrum.png)
 
-The model's output spectrum at tt for a −6 dBFS tone at 99.18 Hz, 2^17 samples with a Hann window, from the sndr bench of the CI run of 13:57 UTC (its run folder build/signoff/ustov/spec/sndr/tt). The floor in the band is the noise of the transconductor, the DAC and the VCO control path from .noise, with its 1/f rise below about 50 Hz. Above a few kilohertz the shaped quantization noise of the readout and the DCO takes over and rises towards fs/2.
+The model's output spectrum at tt for a −6 dBFS tone at 99.18 Hz, 2^17 samples with a Hann window, from the sndr bench of the CI run of 2026-12-25 at 13:57 UTC (its run folder build/signoff/ustov/spec/sndr/tt). The floor in the band is the noise of the transconductor, the DAC and the VCO control path from .noise, with its 1/f rise below about 50 Hz. Above a few kilohertz the shaped quantization noise of the readout and the DCO takes over and rises towards fs/2.
 
 ![Static transfer and its end-point deviation](transfer.png)
 

@@ -133,4 +133,4 @@ With attempt 2 the operating point moves only a little. At tt, gm_op reads 6.640
 
 ## What else was run
 
-The crossings of the specification's ranges were run once on the earlier pair (Crossings). On the pair of w=256 l=16 only gm_op and gm_transfer were run again, at tt and the three crossings of signoff/ustov_crossings.toml. gm_headroom is met at all of them, and gm_hd3 misses at ff, 1.62 V and 85 °C with −78.07 dBc, so it stays a row of signoff/ustov_crossings.toml and stands in signoff/pending. The whole-channel benches other than span, and the static transfer of `make transfer` (Static transfer), ran on the earlier pair only, in the CI run that the README gives under Results. No mismatch sample was run on the front end's own benches. The planted fault (tests/faults/gm_drains_uncrossed.patch), with its lines brought up to the pair of w=256 l=16, was applied to a copy of the tree and the span bench run there once at tt, where vco_span read −5.381 MHz (−5.657 MHz on the earlier pair), and the CI run applies it again.
+The crossings of the specification's ranges were run once on the earlier pair (Crossings). On the pair of w=256 l=16, gm_op and gm_transfer were run again at tt and the three crossings of signoff/ustov_crossings.toml, and span at all five crossings (Crossings, section Span). gm_headroom is met at all of them, and gm_hd3 misses at ff, 1.62 V and 85 °C with −78.07 dBc, so it stays a row of signoff/ustov_crossings.toml and stands in signoff/pending. The whole-channel benches run on the present pair in every CI run, and the static transfer of `make transfer` (Static transfer) ran on it on 2026-12-25 at 13:12 UTC. No mismatch sample was run on the front end's own benches. The planted fault (tests/faults/gm_drains_uncrossed.patch), with its lines brought up to the pair of w=256 l=16, was applied to a copy of the tree and the span bench run there once at tt, where vco_span read −5.381 MHz (−5.657 MHz on the earlier pair), and the CI run applies it again.

@@ -39,3 +39,7 @@ Every attempt left the floor of the quadrant readout where it was, and the model
 ## Met in the CI run after the pair and record changes
 
 The clean-clone CI run of 2026-12-25 at 10:01 UTC, with the input pair at w=256 l=16 and linearity levels of 69 µs, read 0.1600, 0.4810, 0.1998, 0.2002, 0.3945, 0.2386, 0.1587 and 0.4781% FS in samples 1 to 8, so the row holds with 0.019% FS of margin and its pending row was removed. Neither change lowers the floor. Both move the phases at which the rings start each level, and the worst windows then fall elsewhere (sample 3 read 0.5958% FS before and 0.1998% FS now). The row can therefore miss again after any change that moves those phases, and a lower floor remains the only lasting fix.
+
+## Under ngspice's own truncation tolerance
+
+The linearity bench now holds its largest step to 1 ns under ngspice's own truncation tolerance (Benches, section Time step of the linearity bench). In the CI run of 2026-12-26 at 06:24 UTC the eight samples read 0.1199, 0.1610, 0.1986, 0.1194, 0.1182, 0.0795, 0.1587 and 0.1192% FS, and the corners 0.1187, 0.1400 and 0.3023% FS, so on this bench the transistors no longer read about twice the model's floor.
