@@ -7,8 +7,13 @@
 """
 
 import math
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import blockrun  # noqa: E402
 
 # ngspice's scale suffixes, longest first so that "meg" is not read as "m"
 SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
@@ -70,18 +75,25 @@ def halve(text):
 
 
 def figure(log_text, name, where):
-    """The one value printed as `name = number` in a run's log."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
-    values = pattern.findall(log_text)
-    if len(values) != 1:
-        raise StepCheckError(f"{where}: {name} is printed {len(values)} times, once expected")
+    """The value printed as `name = number` in a run's log, read as the command benches read theirs."""
     try:
-        value = float(values[0])
-    except ValueError:
-        raise StepCheckError(f"{where}: {name} = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise StepCheckError(f"{where}: {name} = {values[0]} is not finite")
-    return value
+        values = blockrun.figures(log_text, where)
+    except blockrun.RunError as error:
+        raise StepCheckError(str(error)) from None
+    if name not in values:
+        raise StepCheckError(f"{where}: {name} is not printed")
+    if not math.isfinite(values[name]):
+        raise StepCheckError(f"{where}: {name} = {values[name]} is not finite")
+    return values[name]
+
+
+def read(path):
+    """A file's text, or a clear error."""
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise StepCheckError(f"{path}: {error.strerror}") from None
 
 
 def compare(name, within, paths):
@@ -90,12 +102,7 @@ def compare(name, within, paths):
         raise StepCheckError(f"two logs expected, {len(paths)} given")
     values = []
     for path in paths:
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise StepCheckError(f"{path}: {error.strerror}") from None
-        values.append(figure(text, name, path))
+        values.append(figure(read(path), name, path))
     difference = abs(values[0] - values[1])
     lines = [f"{name} = {value:.4f} ({path})" for value, path in zip(values, paths)]
     lines.append(f"{name}_difference = {difference:.4f} (at most {within:g})")
@@ -105,12 +112,7 @@ def compare(name, within, paths):
 def main(argv):
     try:
         if len(argv) == 3 and argv[0] == "halve":
-            try:
-                with open(argv[1]) as handle:
-                    text = handle.read()
-            except OSError as error:
-                raise StepCheckError(f"{argv[1]}: {error.strerror}") from None
-            result = halve(text)
+            result = halve(read(argv[1]))
             with open(argv[2], "w") as handle:
                 handle.write(result)
             return 0

@@ -146,11 +146,12 @@ def test_the_bound_is_inclusive_and_not_doubled(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [
-    ("inl_pct_fs = 0.3\n", "printed 0 times"),
-    ("gain_error_pct = 9.5\ngain_error_pct = 9.6\n", "printed 2 times"),
-    ("gain_error_pct = nine\n", "not a number"),
+    ("inl_pct_fs = 0.3\n", "not printed"),
+    ("gain_error_pct = 9.5\ngain_error_pct = 9.6\n", "printed twice"),
+    ("gain_error_pct = nine\n", "gain_error_pct = nine"),
     ("gain_error_pct = nan\n", "not finite"),
-    ("", "printed 0 times"),
+    ("gain_error_pct = 9.5\nTRAN:  Timestep too small; tran simulation(s) aborted\n", "Timestep too small"),
+    ("", "not printed"),
 ])
 def test_a_missing_or_garbled_figure_fails(tmp_path, text, says):
     print(f"comparing against a log that says {text!r}")
