@@ -68,7 +68,7 @@ The drawn ring nodes carry 6.6 to 8.9 fF of wiring against the 4.5 fF that the s
 |---|---|---|---|---|---|
 | 8 | 0.975 | 4.487 | 3.520 | 5.631 | ss at −30% of the design point, where the loop's floor is highest |
 | 6 | 1.3 | 6.759 | 4.999 | 8.305 | ff at +66%, past the +50% that the loop is shown for |
-| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept |
+| 7 | 1.114 | 5.524 | 4.217 | 6.841 | kept (with the bias mirror's PMOS branch as it then was) |
 
 These three runs fed each copy of the span bench 1.15 µA and left out the ring outputs' wire. On the present bench the kept ring reads 4.538, 3.606 and 5.654 MHz (Results).
 
